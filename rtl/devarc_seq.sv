@@ -1,0 +1,179 @@
+`timescale 1ns / 1ps
+// devarc_seq: power-up sequencer of the Devarc oscillator macro (architecture.md, section 3).
+//
+//   OFF    all outputs low, internal clock stopped
+//   REG    reg_en, fast_en                                  N_REG cycles
+//   CORE   reg_en, fast_en, det_en, kick (first cycle only)  until ready_a (synchronised),
+//                                                            FAULT after N_TO cycles
+//   SETTLE reg_en, fast_en, det_en                           N_SET cycles
+//   RUN    reg_en, det_en, out_en, ready                     until en low
+//   STOP   out_en, ready low; then det_en low; then reg_en low, over N_STOP cycles -> OFF
+//   FAULT  reg_en, det_en, fault (output gated)              until en low -> STOP
+//
+// A synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once; RUN is entered
+// and kept only while the synchronised en is high, so out_en and ready fall on the first clock
+// edge that sees it low. STOP always runs to OFF; an en that is high again then restarts from
+// OFF. Every output is the Q of a flop. rst_n is asynchronous and active low: OFF, outputs low.
+//
+// Clock gating. clk32 runs in power-down, so it meets a single kit gate at the pin (u_pin_gate,
+// clk32 on the top transistor of its NAND3 stack); everything else, the en synchroniser
+// included, runs on the gated clock gclk. The gate is enabled while clk_off is low:
+//   - clk_off and en_seen_n are cleared asynchronously while en is high (or rst_n low), so an
+//     en edge at any phase starts the clock at once;
+//   - both are clocked on the falling edge of gclk, so clk_off can rise (clock stops) only
+//     while clk32 is low and no gated edge is cut short;
+//   - clk_off rises only if, at that falling edge, the state is OFF with both en and both
+//     ready_a synchroniser flops low (idle), and en_seen_n was already high, i.e. en stayed low
+//     since the previous falling edge. The idle flops were then last clocked by a full rising
+//     edge that saw en low, not by the shortened edge that an en rising while clk32 is high
+//     produces; an en pulse too short for the synchroniser to see costs at most two clock
+//     cycles, and one that it saw runs REG -> STOP -> OFF before the clock stops.
+//   - rst_n also blocks the gate, so the clock is stopped while reset is held.
+// In OFF with the clock stopped, no flop and no gate behind the pin gate toggles.
+module devarc_seq #(
+  parameter int N_REG  = 5,   // REG cycles: regulator start at the worst corner with margin
+  parameter int N_TO   = 16,  // CORE cycles before FAULT
+  parameter int N_SET  = 1,   // SETTLE cycles after ready_a
+  parameter int N_STOP = 3    // STOP cycles: out_en, det_en, reg_en fall one cycle apart
+) (
+  input  logic clk32,
+  input  logic rst_n,
+  input  logic en,
+  input  logic ready_a,
+  output logic reg_en,
+  output logic fast_en,
+  output logic kick,
+  output logic det_en,
+  output logic out_en,
+  output logic ready,
+  output logic fault
+);
+
+  localparam logic [2:0] S_OFF    = 3'd0;
+  localparam logic [2:0] S_REG    = 3'd1;
+  localparam logic [2:0] S_CORE   = 3'd2;
+  localparam logic [2:0] S_SETTLE = 3'd3;
+  localparam logic [2:0] S_RUN    = 3'd4;
+  localparam logic [2:0] S_STOP   = 3'd5;
+  localparam logic [2:0] S_FAULT  = 3'd6;
+
+  localparam int CM1  = (N_REG > N_TO) ? N_REG : N_TO;
+  localparam int CM2  = (N_SET > N_STOP) ? N_SET : N_STOP;
+  localparam int CMAX = (CM1 > CM2) ? CM1 : CM2;
+  localparam int CW   = (CMAX > 4) ? $clog2(CMAX) : 2;   // counter width, at least 2 bits
+
+  localparam logic [CW-1:0] C_REG  = CW'(N_REG - 1);
+  localparam logic [CW-1:0] C_TO   = CW'(N_TO - 1);
+  localparam logic [CW-1:0] C_SET  = CW'(N_SET - 1);
+  localparam logic [CW-1:0] C_STOP = CW'(N_STOP - 1);
+
+  // ---- pin clock gate and its enable -------------------------------------------------------
+  logic gclk;        // gated clock
+  logic clk_off;     // 1: clock stopped
+  logic clk_on;
+  logic en_seen_n;   // 0: en was high since the previous falling edge of gclk
+  logic arst_n;      // clears clk_off and en_seen_n: en high or reset
+  logic idle;
+
+  assign clk_on = ~clk_off;
+  assign arst_n = rst_n & ~en;
+
+  sg13g2_and3_1 u_pin_gate (.X(gclk), .A(clk32), .B(rst_n), .C(clk_on));
+
+  always_ff @(negedge gclk or negedge arst_n) begin
+    if (!arst_n) begin
+      en_seen_n <= 1'b0;
+      clk_off   <= 1'b0;
+    end else begin
+      en_seen_n <= 1'b1;
+      clk_off   <= idle & en_seen_n;
+    end
+  end
+
+  // ---- synchronisers --------------------------------------------------------------------------
+  logic en_s1, en_s;     // en, two flops
+  logic rdy_s1, rdy_s;   // ready_a, two flops, held low while the detector is off
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      en_s1  <= 1'b0;
+      en_s   <= 1'b0;
+      rdy_s1 <= 1'b0;
+      rdy_s  <= 1'b0;
+    end else begin
+      en_s1  <= en;
+      en_s   <= en_s1;
+      rdy_s1 <= ready_a & det_en;
+      rdy_s  <= rdy_s1;
+    end
+  end
+
+  // ---- state machine -------------------------------------------------------------------------
+  logic [2:0]    st, st_d;
+  logic [CW-1:0] cnt, cnt_d;
+
+  always_comb begin
+    st_d = st;
+    case (st)
+      S_OFF:    if (en_s) st_d = S_REG;
+      S_REG:    if (!en_s) st_d = S_STOP;
+                else if (cnt == C_REG) st_d = S_CORE;
+      S_CORE:   if (!en_s) st_d = S_STOP;
+                else if (rdy_s) st_d = S_SETTLE;
+                else if (cnt == C_TO) st_d = S_FAULT;
+      S_SETTLE: if (!en_s) st_d = S_STOP;
+                else if (cnt == C_SET) st_d = S_RUN;
+      S_RUN:    if (!en_s) st_d = S_STOP;
+      S_STOP:   if (cnt == C_STOP) st_d = S_OFF;
+      S_FAULT:  if (!en_s) st_d = S_STOP;
+      default:  st_d = S_STOP;
+    endcase
+    // the counter runs in the timed states and rests at 0 elsewhere
+    if (st_d != st || st_d == S_OFF || st_d == S_RUN || st_d == S_FAULT) cnt_d = '0;
+    else cnt_d = cnt + 1'b1;
+  end
+
+  // idle: the clock may stop (sampled on the falling edge, half a cycle after the flops moved)
+  assign idle = (st == S_OFF) & ~en_s1 & ~en_s & ~rdy_s1 & ~rdy_s;
+
+  // ---- registered outputs ----------------------------------------------------------------------
+  logic stop_d;
+  logic reg_en_d, fast_en_d, kick_d, det_en_d, run_d, fault_d;
+
+  always_comb begin
+    stop_d    = (st_d == S_STOP);
+    reg_en_d  = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN)
+              | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d < CW'(2)));
+    fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
+    kick_d    = (st_d == S_CORE) & (st != S_CORE);
+    det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT)
+              | (stop_d & det_en & (cnt_d == '0));
+    run_d     = (st_d == S_RUN);
+    fault_d   = (st_d == S_FAULT);
+  end
+
+  always_ff @(posedge gclk or negedge rst_n) begin
+    if (!rst_n) begin
+      st      <= S_OFF;
+      cnt     <= '0;
+      reg_en  <= 1'b0;
+      fast_en <= 1'b0;
+      kick    <= 1'b0;
+      det_en  <= 1'b0;
+      out_en  <= 1'b0;
+      ready   <= 1'b0;
+      fault   <= 1'b0;
+    end else begin
+      st      <= st_d;
+      cnt     <= cnt_d;
+      reg_en  <= reg_en_d;
+      fast_en <= fast_en_d;
+      kick    <= kick_d;
+      det_en  <= det_en_d;
+      out_en  <= run_d;
+      ready   <= run_d;
+      fault   <= fault_d;
+    end
+  end
+
+endmodule
