@@ -14,8 +14,11 @@
 
 * ---- cross-coupled pairs. L 0.13 um: longer L overruns the tank capacitance (DR-2).
 * W sized at ss 85 C for gmn+gmp >= 25 mS (margin (gmn+gmp)Rp/2 >= 2.5 at Rp = 200 ohm)
-* at about 1.8 mA quiescent, the replica's current density; 2 um fingers keep the gate
-* resistance far below Rp. NMOS and PMOS equal: the tank's mid level then sits near vcore/2.
+* at about 1.8 mA quiescent, the replica's start-up current density; 2 um fingers keep the
+* gate resistance far below Rp. Wider pairs (288u, 384u, 512u were run) lower gm/Id's
+* demand but draw more current at the swing peaks once the core is voltage-limited:
+* 512u drew 4.6 mA at typical against 2.3 mA for 192u at the same swing.
+* NMOS and PMOS equal: the tank's mid level then sits near vcore/2.
 XMN1 tankp tankn vss vss sg13_lv_nmos w=192u l=0.13u ng=96
 XMN2 tankn tankp vss vss sg13_lv_nmos w=192u l=0.13u ng=96
 XMP1 tankp tankn vcore vcore sg13_lv_pmos w=192u l=0.13u ng=96
@@ -27,13 +30,16 @@ XMP2 tankn tankp vcore vcore sg13_lv_pmos w=192u l=0.13u ng=96
 XVAR1 tankp vtune tankn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 XVAR2 tankp vtune tankn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
-* ---- fixed trim capacitance: sets the band centre (differential 2 x 1/2 series).
-XCTP tankp trimm cap_cmim w=20u l=20u
-XCTN trimm tankn cap_cmim w=20u l=20u
+* ---- fixed trim capacitance: sets the band centre (two 1.96 pF MIMs in series, 0.98 pF
+* differential). Set so that code 4 at mid vtune sits near 2.44 GHz at typical and the
+* band 2.400-2.4835 GHz stays inside codes 0..7 at slow and fast (cap wcs/bcs +-10 %).
+XCTP tankp trimm cap_cmim w=36.1u l=36.1u
+XCTN trimm tankn cap_cmim w=36.1u l=36.1u
+* the series node is a virtual ground for the differential mode; 96 kohm rhigh gives it
+* a DC path (a floating node stops the operating point)
+XRT trimm vss vss rhigh w=0.5u l=35u
 
 * ---- band bank: binary, 1 / 2 / 4 units of 72 fF differential (two 144 fF MIMs in series)
-* Off-state switch nodes sit at the tank's mid level (vcore/2 from bias divider), so the
-* off switch's drain stays within 0..vcore while the tank swings.
 XB0A tankp tankn code0 bb0 vss devarc_bank_unit
 XB1A tankp tankn code1 bb1 vss devarc_bank_unit
 XB1B tankp tankn code1 bb1 vss devarc_bank_unit
@@ -42,15 +48,20 @@ XB2B tankp tankn code2 bb2 vss devarc_bank_unit
 XB2C tankp tankn code2 bb2 vss devarc_bank_unit
 XB2D tankp tankn code2 bb2 vss devarc_bank_unit
 
-* bank bias: vcm = vcore/2 through 2 x 96 kohm rhigh (4.7 uA at 0.9 V, nothing in power-down)
-XRM1 vcore vcm vss rhigh w=0.5u l=35u
-XRM2 vcm vss vss rhigh w=0.5u l=35u
-* per bit: vcm through 96 kohm to the bit's bias node, pulled to vss by an NMOS when the bit is on
-XRB0 vcm bb0 vss rhigh w=0.5u l=35u
-XRB1 vcm bb1 vss rhigh w=0.5u l=35u
-XRB2 vcm bb2 vss rhigh w=0.5u l=35u
+* bank bias, one divider a bit so that no bit's state moves another's: off, the bit's
+* switch nodes sit at vcore/2, the tank's own mid level, so that with about 86 % of the
+* tank swing coupled through the MIMs they stay inside 0..vcore (never above the lv
+* rating); on, an NMOS pulls them to vss for the full vdd gate drive. 2 x 200 kohm rhigh
+* (147 squares each): 2.3 uA a bit at 0.9 V, and only while the bit is on; nothing in
+* power-down, where vcore is 0.
+XRU0 vcore bb0 vss rhigh w=0.5u l=73.5u
+XRD0 bb0 vss vss rhigh w=0.5u l=73.5u
 XMB0 bb0 code0 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRU1 vcore bb1 vss rhigh w=0.5u l=73.5u
+XRD1 bb1 vss vss rhigh w=0.5u l=73.5u
 XMB1 bb1 code1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XRU2 vcore bb2 vss rhigh w=0.5u l=73.5u
+XRD2 bb2 vss vss rhigh w=0.5u l=73.5u
 XMB2 bb2 code2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ---- start kick: pulls tankp towards vss for one clk32 cycle; 1 kohm rppd limits the
