@@ -1,40 +1,50 @@
 `timescale 1ns / 1ps
 // devarc_seq: power-up sequencer of the Devarc oscillator macro (architecture.md, section 3).
 //
-//   OFF    all outputs low, internal clock stopped
-//   REG    reg_en, fast_en                                  N_REG cycles
-//   CORE   reg_en, fast_en, det_en, kick (first cycle only)  until ready_a (synchronised),
+//   OFF    all outputs low, gated clock stopped
+//   REG    reg_en, fast_en, boost                           N_REG cycles
+//   CORE   reg_en, fast_en, boost, det_en, kick (first cycle only)
+//                                                            until ready_a (synchronised);
 //                                                            FAULT after N_TO cycles
-//   SETTLE reg_en, fast_en, det_en                           N_SET cycles
+//   SETTLE reg_en, fast_en, det_en                           N_SET cycles: the core supply
+//                                                            falls from its start-up level
+//                                                            (boost) to its running level
 //   RUN    reg_en, det_en, out_en, ready                     until en low
-//   STOP   out_en, ready low; then det_en low; then reg_en low, over N_STOP cycles -> OFF
-//   FAULT  reg_en, det_en, fault (output gated)              until en low -> STOP
+//   STOP   det_en low, then reg_en low (out_en, ready already low); N_STOP cycles -> OFF
+//          (with N_STOP = 3 the last STOP cycle has every output low)
+//   FAULT  reg_en, boost, det_en, fault (output gated)       until en low -> STOP
 //
-// A synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once; RUN is entered
-// and kept only while the synchronised en is high, so out_en and ready fall on the first clock
-// edge that sees it low. STOP always runs to OFF; an en that is high again then restarts from
-// OFF. Every output is the Q of a flop. rst_n is asynchronous and active low: OFF, outputs low.
+// boost raises the replica's current (and so vcore and the core's quiescent current) for the
+// start-up margin; it falls on entering SETTLE so that vcore and the amplitude reach their
+// running values before the output is ungated (wakeup_amplitude).
 //
-// Clock gating. clk32 runs in power-down, so it meets a single kit gate at the pin (u_pin_gate,
-// clk32 on the top transistor of its NAND3 stack); everything else, the en synchroniser
-// included, runs on the gated clock gclk. The gate is enabled while clk_off is low:
-//   - clk_off and en_seen_n are cleared asynchronously while en is high (or rst_n low), so an
-//     en edge at any phase starts the clock at once;
-//   - both are clocked on the falling edge of gclk, so clk_off can rise (clock stops) only
-//     while clk32 is low and no gated edge is cut short;
-//   - clk_off rises only if, at that falling edge, the state is OFF with both en and both
-//     ready_a synchroniser flops low (idle), and en_seen_n was already high, i.e. en stayed low
-//     since the previous falling edge. The idle flops were then last clocked by a full rising
-//     edge that saw en low, not by the shortened edge that an en rising while clk32 is high
-//     produces; an en pulse too short for the synchroniser to see costs at most two clock
-//     cycles, and one that it saw runs REG -> STOP -> OFF before the clock stops.
+// DR-8: a synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once. out_en
+// and ready are registered from (next state is RUN) & en_s1, i.e. from the value that en_s takes
+// on the same edge, so they are high only while the synchronised en is. STOP always runs to OFF;
+// an en that is high again then restarts from OFF.
+// Every output is the Q of a flop (no glitches). rst_n is asynchronous and active low.
+//
+// Clock gating (DR-5). clk32 runs in power-down, so it meets one kit gate at the pin (u_pin_gate,
+// clk32 on A, the top NMOS of the AND3's stack; with C low nothing inside it moves but the gate
+// charge). Everything else, the en synchroniser included, runs on the gated clock gclk. The gate
+// is enabled while clk_off is low:
+//   - set: clk_off (and en_seen_n) are cleared asynchronously while en is high or rst_n is low,
+//     so an en pulse at any phase, even one that lies between two clk32 edges, starts the clock;
+//   - clear: clk_off is clocked on the falling edge of gclk only, so the clock stops only while
+//     clk32 is low and no gated pulse is cut short; it rises only if the state is OFF, en is low
+//     (else the flop is held in reset), both en synchroniser flops are low, the ready_a flops
+//     are low, and en_seen_n is already high, i.e. en stayed low since the previous falling
+//     edge. The en_seen_n condition makes a release of the asynchronous clear near a falling
+//     edge harmless: the flop that may go metastable is en_seen_n (D = 1), never clk_off.
+//   - An en rising while clk32 is high gives gclk a shortened first pulse; on that edge only the
+//     first synchroniser flop can change (OFF with en_s low holds every other D at its Q).
 //   - rst_n also blocks the gate, so the clock is stopped while reset is held.
-// In OFF with the clock stopped, no flop and no gate behind the pin gate toggles.
+// In OFF with the clock stopped no flop and no gate behind the pin gate toggles.
 module devarc_seq #(
   parameter int N_REG  = 5,   // REG cycles: regulator start at the worst corner with margin
   parameter int N_TO   = 16,  // CORE cycles before FAULT
-  parameter int N_SET  = 1,   // SETTLE cycles after ready_a
-  parameter int N_STOP = 3    // STOP cycles: out_en, det_en, reg_en fall one cycle apart
+  parameter int N_SET  = 2,   // SETTLE cycles after ready_a: vcore settles after boost falls
+  parameter int N_STOP = 3    // STOP cycles (>= 2): det_en, then reg_en fall one cycle apart
 ) (
   input  logic clk32,
   input  logic rst_n,
@@ -42,6 +52,7 @@ module devarc_seq #(
   input  logic ready_a,
   output logic reg_en,
   output logic fast_en,
+  output logic boost,
   output logic kick,
   output logic det_en,
   output logic out_en,
@@ -57,27 +68,29 @@ module devarc_seq #(
   localparam logic [2:0] S_STOP   = 3'd5;
   localparam logic [2:0] S_FAULT  = 3'd6;
 
+  // the counter counts 0 .. N-1 in a timed state
   localparam int CM1  = (N_REG > N_TO) ? N_REG : N_TO;
   localparam int CM2  = (N_SET > N_STOP) ? N_SET : N_STOP;
   localparam int CMAX = (CM1 > CM2) ? CM1 : CM2;
-  localparam int CW   = (CMAX > 4) ? $clog2(CMAX) : 2;   // counter width, at least 2 bits
+  localparam int CW   = (CMAX > 4) ? $clog2(CMAX) : 2;
 
   localparam logic [CW-1:0] C_REG  = CW'(N_REG - 1);
   localparam logic [CW-1:0] C_TO   = CW'(N_TO - 1);
   localparam logic [CW-1:0] C_SET  = CW'(N_SET - 1);
   localparam logic [CW-1:0] C_STOP = CW'(N_STOP - 1);
 
-  // ---- pin clock gate and its enable -------------------------------------------------------
-  logic gclk;        // gated clock
-  logic clk_off;     // 1: clock stopped
+  // ---- pin clock gate and its enable ---------------------------------------------------------
+  (* keep *) logic gclk;   // gated clock; kept by name for the testbenches and the netlist
+  logic clk_off;           // 1: clock stopped
   logic clk_on;
-  logic en_seen_n;   // 0: en was high since the previous falling edge of gclk
-  logic arst_n;      // clears clk_off and en_seen_n: en high or reset
+  logic en_seen_n;         // 0: en was high since the previous falling edge of gclk
+  logic arst_n;            // asynchronous clear of clk_off and en_seen_n: en high or reset
   logic idle;
 
   assign clk_on = ~clk_off;
   assign arst_n = rst_n & ~en;
 
+  // the one kit gate on the free-running clock
   sg13g2_and3_1 u_pin_gate (.X(gclk), .A(clk32), .B(rst_n), .C(clk_on));
 
   always_ff @(negedge gclk or negedge arst_n) begin
@@ -90,7 +103,7 @@ module devarc_seq #(
     end
   end
 
-  // ---- synchronisers --------------------------------------------------------------------------
+  // ---- synchronisers ---------------------------------------------------------------------------
   logic en_s1, en_s;     // en, two flops
   logic rdy_s1, rdy_s;   // ready_a, two flops, held low while the detector is off
 
@@ -108,7 +121,7 @@ module devarc_seq #(
     end
   end
 
-  // ---- state machine -------------------------------------------------------------------------
+  // ---- state machine ---------------------------------------------------------------------------
   logic [2:0]    st, st_d;
   logic [CW-1:0] cnt, cnt_d;
 
@@ -128,27 +141,29 @@ module devarc_seq #(
       S_FAULT:  if (!en_s) st_d = S_STOP;
       default:  st_d = S_STOP;
     endcase
-    // the counter runs in the timed states and rests at 0 elsewhere
+    // the counter runs in the timed states and rests at 0 elsewhere (no toggling in OFF)
     if (st_d != st || st_d == S_OFF || st_d == S_RUN || st_d == S_FAULT) cnt_d = '0;
     else cnt_d = cnt + 1'b1;
   end
 
-  // idle: the clock may stop (sampled on the falling edge, half a cycle after the flops moved)
+  // the clock may stop: sampled on the falling edge, half a cycle after the flops moved
   assign idle = (st == S_OFF) & ~en_s1 & ~en_s & ~rdy_s1 & ~rdy_s;
 
-  // ---- registered outputs ----------------------------------------------------------------------
+  // ---- registered outputs ------------------------------------------------------------------------
   logic stop_d;
-  logic reg_en_d, fast_en_d, kick_d, det_en_d, run_d, fault_d;
+  logic reg_en_d, fast_en_d, boost_d, kick_d, det_en_d, run_d, fault_d;
 
   always_comb begin
     stop_d    = (st_d == S_STOP);
+    // shutdown order, one edge apart: out_en/ready (on the edge where en_s falls, still in RUN),
+    // det_en (entering STOP), reg_en (second STOP edge); the rest of STOP is all low
     reg_en_d  = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN)
-              | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d < CW'(2)));
+              | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d == '0));
     fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
+    boost_d   = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_FAULT);
     kick_d    = (st_d == S_CORE) & (st != S_CORE);
-    det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT)
-              | (stop_d & det_en & (cnt_d == '0));
-    run_d     = (st_d == S_RUN);
+    det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT);
+    run_d     = (st_d == S_RUN) & en_s1;   // DR-8: only with the en_s of the same edge
     fault_d   = (st_d == S_FAULT);
   end
 
@@ -158,6 +173,7 @@ module devarc_seq #(
       cnt     <= '0;
       reg_en  <= 1'b0;
       fast_en <= 1'b0;
+      boost   <= 1'b0;
       kick    <= 1'b0;
       det_en  <= 1'b0;
       out_en  <= 1'b0;
@@ -168,6 +184,7 @@ module devarc_seq #(
       cnt     <= cnt_d;
       reg_en  <= reg_en_d;
       fast_en <= fast_en_d;
+      boost   <= boost_d;
       kick    <= kick_d;
       det_en  <= det_en_d;
       out_en  <= run_d;

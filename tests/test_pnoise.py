@@ -25,7 +25,7 @@ DQ = 0.01 * C * V0
 
 
 def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
-               n_inj=24, n_phase=16, nodes="p", kpush=0.0, kvco=0.0, vnoise=0.0,
+               n_inj=24, n_phase=16, n_nodes=1, kpush=0.0, kvco=0.0, vnoise=0.0,
                garble=None):
     t0 = 1.0 / F0
     t_inj0 = 6.3 * t0
@@ -49,8 +49,8 @@ def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
                 continue
             fh.write(f"{t:.9e} {v:.9e}\n")
     meta = dict(t_inj0=t_inj0, t_space=t_space, n_inj=n_inj, dq=DQ, n_phase=n_phase,
-                df=DF, t_ref=0.0, t0=t0, kpush_hz_per_v=kpush, kvco_hz_per_v=kvco,
-                nodes=nodes)
+                df=DF, t0=t0, kpush_hz_per_v=kpush, kvco_hz_per_v=kvco,
+                n_nodes=n_nodes, n_supply=4)
     with open(os.path.join(d, "pn_meta.txt"), "w") as fh:
         for key, val in meta.items():
             if garble == "meta" and key == "dq":
@@ -58,16 +58,16 @@ def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
                 continue
             fh.write(f"{key} = {val}\n")
     for i in range(n_phase):
-        for node in nodes.split():
-            for w, s in (("w", s_white), ("f", s_white + s_flick)):
-                with open(os.path.join(d, f"pn_nz_{i}_{node}_{w}.txt"), "w") as fh:
-                    fh.write("frequency = 2.44e9\n")
-                    fh.write(f"onoise_r.xtank.rp = {math.sqrt(s):.9e}\n")
-                    fh.write(f"onoise_r.xtank.rp_thermal = {math.sqrt(s):.9e}\n")
-                    fh.write("onoise_r.xother.r1 = 1e-9\n")
-                    fh.write(f"onoise_spectrum = {math.sqrt(s):.9e}\n")
+        for w, s in (("w", s_white), ("f", s_white + s_flick)):
+            with open(os.path.join(d, f"pn_nz_{i}_p_{w}.txt"), "w") as fh:
+                fh.write("frequency = 2.44e9\n")
+                fh.write(f"onoise_r.xtank.rp = {math.sqrt(s):.9e}\n")
+                fh.write(f"onoise_r.xtank.rp_thermal = {math.sqrt(s):.9e}\n")
+                fh.write("onoise_r.xother.r1 = 1e-9\n")
+                fh.write(f"onoise_spectrum = {math.sqrt(s):.9e}\n")
+    for j in range(4):
         for node in ("vcore", "vtune"):
-            with open(os.path.join(d, f"pn_nz_{i}_{node}_f.txt"), "w") as fh:
+            with open(os.path.join(d, f"pn_nz_s{j}_{node}_f.txt"), "w") as fh:
                 fh.write(f"onoise_spectrum = {vnoise:.9e}\n")
 
 
@@ -110,7 +110,7 @@ class KnownAnswer(unittest.TestCase):
         # tankn's ISF is tankp's half a cycle later: with equal noise on both nodes the
         # white term doubles (+3.01 dB).
         with tempfile.TemporaryDirectory() as d:
-            write_case(d, nodes="p n")
+            write_case(d, n_nodes=2)
             terms = pnoise.run(d, [r"xtank"])
         self.assertAlmostEqual(terms["l_white_dbc"], expected_white_db() + 3.01, delta=0.5)
 

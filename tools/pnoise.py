@@ -24,17 +24,20 @@ The supply and tuning paths are added once each as narrow-band FM:
 
   L_vcore = (Kpush * v_core(df))^2 / (2 df^2),   L_vtune = (Kvco * v_tune(df))^2 / (2 df^2)
 
-The charge is injected into tankp only; the ISF of tankn is that of tankp half a cycle
-later (the core is symmetric), which the estimate uses and prints.
+The charge is injected into tankp only, and the noise read at tankp only; the ISF and
+the noise of tankn are those of tankp half a cycle later (the core is symmetric), so
+tankn's terms equal tankp's and n_nodes = 2 doubles them.
 
 Inputs (in DIR):
   pn_meta.txt    'name = value' lines: t_inj0, t_space, n_inj, dq, n_phase, df,
-                 kpush_hz_per_v, kvco_hz_per_v, nodes ('p' or 'p n'), and the phase
-                 reference t_ref (a rising zero crossing of vd) with the period t0
+                 kpush_hz_per_v, kvco_hz_per_v, n_nodes (1: tankp alone; 2: tankp and,
+                 by symmetry, tankn), n_supply, and the period t0
   pn_tran.txt    ngspice wrdata: time and the differential tank voltage vd
-  pn_nz_<i>_<k>_<w|f>.txt   'print all' of the noise plot at phase i, node k, at f0
-                 (w) or at df (f)
-  pn_nz_<i>_<vcore|vtune>_f.txt   the same for the core supply and tuning nodes at df
+  pn_nz_<i>_p_<w|f>.txt   'print all' of the noise plot at phase i (2 pi i / n_phase
+                 after a rising zero crossing of vd), current into tankp, at f0 (w)
+                 or at df (f)
+  pn_nz_s<j>_<vcore|vtune>_f.txt   noise of the core supply and of the tuning node at
+                 df, at n_supply phases spread over the cycle
 Usage: pnoise.py DIR --include REGEX [--include REGEX ...]
   REGEX selects the noise contributions (onoise_<device>) that count as the core's.
 Every figure is printed as 'name = value'. Any missing, short or garbled input is
@@ -75,19 +78,22 @@ def read_meta(path):
                 raise PnoiseError(f"{path}:{n}: unparsed line {line!r}")
             key, val = (s.strip() for s in line.split("=", 1))
             meta[key] = val
-    need = ["t_inj0", "t_space", "n_inj", "dq", "n_phase", "df", "t_ref", "t0",
-            "kpush_hz_per_v", "kvco_hz_per_v", "nodes"]
+    need = ["t_inj0", "t_space", "n_inj", "dq", "n_phase", "df", "t0",
+            "kpush_hz_per_v", "kvco_hz_per_v", "n_nodes", "n_supply"]
     for key in need:
         if key not in meta:
             raise PnoiseError(f"{path}: no {key}")
-    out = {k: _num(meta[k], k) for k in need if k != "nodes"}
-    out["nodes"] = meta["nodes"].split()
-    if not out["nodes"] or any(k not in ("p", "n") for k in out["nodes"]):
-        raise PnoiseError(f"{path}: nodes must be 'p' or 'p n', got {meta['nodes']!r}")
+    out = {k: _num(meta[k], k) for k in need}
+    if out["n_nodes"] not in (1.0, 2.0):
+        raise PnoiseError(f"{path}: n_nodes must be 1 or 2, got {meta['n_nodes']!r}")
+    out["nodes"] = ["p", "n"][:int(out["n_nodes"])]
     out["n_inj"] = int(out["n_inj"])
     out["n_phase"] = int(out["n_phase"])
-    if out["n_inj"] < 4 or out["n_phase"] < 4:
-        raise PnoiseError("fewer than 4 injections or phases")
+    out["n_supply"] = int(out["n_supply"])
+    if out["n_supply"] < 1:
+        raise PnoiseError("n_supply must be 1 or more")
+    if out["n_inj"] < 4 or out["n_phase"] < 4 or out["n_phase"] % 2:
+        raise PnoiseError("fewer than 4 injections or phases, or an odd number of phases")
     if out["dq"] == 0 or out["t0"] <= 0 or out["df"] <= 0:
         raise PnoiseError("dq, t0 and df must be non-zero and t0, df positive")
     return out
@@ -267,16 +273,18 @@ def run(dirname, include):
     t_inj = [meta["t_inj0"] + j * meta["t_space"] for j in range(meta["n_inj"])]
     steps = extract_isf(t, v, t_inj, meta["t0"])
     isf_p = [(x, d / meta["dq"]) for x, d in steps]
-    s_white, s_flick = {}, {}
-    for k in meta["nodes"]:
-        s_white[k], s_flick[k] = [], []
-        for i in range(meta["n_phase"]):
-            sw = read_noise(os.path.join(dirname, f"pn_nz_{i}_{k}_w.txt"), include)
-            sf = read_noise(os.path.join(dirname, f"pn_nz_{i}_{k}_f.txt"), include)
-            s_white[k].append(sw)
-            s_flick[k].append(sf - sw)
-    vc = [read_spectrum(os.path.join(dirname, f"pn_nz_{i}_vcore_f.txt")) for i in range(meta["n_phase"])]
-    vt = [read_spectrum(os.path.join(dirname, f"pn_nz_{i}_vtune_f.txt")) for i in range(meta["n_phase"])]
+    sw_p, sf_p = [], []
+    for i in range(meta["n_phase"]):
+        sw = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_w.txt"), include)
+        sf = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_f.txt"), include)
+        sw_p.append(sw)
+        sf_p.append(sf - sw)
+    # tankn: tankp's noise half a cycle later (symmetric core)
+    half = meta["n_phase"] // 2
+    s_white = {"p": sw_p, "n": sw_p[half:] + sw_p[:half]}
+    s_flick = {"p": sf_p, "n": sf_p[half:] + sf_p[:half]}
+    vc = [read_spectrum(os.path.join(dirname, f"pn_nz_s{j}_vcore_f.txt")) for j in range(meta["n_supply"])]
+    vt = [read_spectrum(os.path.join(dirname, f"pn_nz_s{j}_vtune_f.txt")) for j in range(meta["n_supply"])]
     v_core = math.sqrt(sum(x * x for x in vc) / len(vc))
     v_tune = math.sqrt(sum(x * x for x in vt) / len(vt))
     terms = estimate(meta, isf_p, s_white, s_flick, v_core, v_tune)

@@ -1,0 +1,173 @@
+ldo_loop: regulator loop gain with the core as its load, quiescent (.ac) and oscillating (transient)
+* The regulator (devarc_reg_k: devarc_reg with its sense input brought out) feeds
+* the core (code 4, vtune 0.6 V through 10 kohm) and the 2 nH tank inductor.
+* The loop is broken at the amplifier's sense input (vsns), between vcore and the
+* input gate: there the driving side (vcore: pass, Cdec and core, tens of ohms) is
+* far lower in impedance than the driven side (an hv gate, about 0.1 pF), so both a
+* large-L/large-C break and a series voltage injection read the loop gain truly.
+* T = -v(vcore)/v(vsns).
+* (a) .ac: Lbrk (1 H) closes the loop at DC, so the operating point is the regulated
+*     one with the core quiescent; Cbrk (1 F) feeds the ac test signal to vsns.
+* (b) transient: Lbrk shorted, Cbrk removed; three tones in series between vcore and
+*     vsns (Middlebrook voltage injection) while the core oscillates after a kick
+*     at 1 ns; T at each tone from the Fourier components of v(vcore) and v(vsns)
+*     over a window of whole periods; |T| = 1 and its phase interpolated in log f.
+* Prints pm_ac_deg, ugf_ac_mhz, pm_osc_deg, ugf_osc_mhz, and pm_deg (the worse
+* margin) with ugf_mhz (its crossing).
+* The kit's hv varactor diode (dsubw, vj = 0.1 V) has a junction potential that
+* turns negative above about 60 C with tlevc = 0; the deck selects tlevc = 1 for
+* it (bench-level model option, recorded), as the core's benches do.
+.include $ROOT/ip/devarc_reg.sp
+.param fast=0
+.param ainj=4m kickon=1
+* tones: whole periods in the 200 ns window; three times higher in the fast (wake-up) state
+.param f1={5meg*(1+2*fast)} f2={10meg*(1+2*fast)} f3={15meg*(1+2*fast)}
+.csparam f1={f1} f2={f2} f3={f3}
+
+Vdda vdda_s 0 {vdda}
+Rdda vdda_s vdda 0.1
+Vdd vdd_s 0 {vdd}
+Rdd vdd_s vdd 0.1
+* the SoC's bias sink: 20 uA with 10 Mohm
+Ib ibias 0 20u
+Rb ibias 0 10meg
+* enables from kit buffers on vdd, inputs through 1 kohm (static here)
+Vre re_s 0 {vdd}
+Rre re_s re_a 1k
+Xbre reg_en re_a vdd 0 sg13g2_buf_1
+Vfe fe_s 0 {fast*vdd}
+Rfe fe_s fe_a 1k
+Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
+XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp vsns devarc_reg_k
+* detector and comparator bias inputs: diode PMOS from vdd
+XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
+XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
+
+* core at code 4 (code2 high), vtune 0.6 V through 10 kohm, tank inductor
+XC tp tn vcore vt c0 c1 c2 kick vdd 0 devarc_core
+XL tp tn devarc_ind
+Rt vt vt_s 10k
+Vt vt_s 0 0.6
+Rc0 c0 0 1k
+Rc1 c1 0 1k
+Rc2 c2 vdd 1k
+* kick from a kit buffer: input pulse through 1 kohm, 100 ps edges, 2 ns at 1 ns
+Vk k_s 0 PULSE(0 {kickon*vdd} 1n 100p 100p 2n 1)
+Rk k_s k_a 1k
+Xbk kick k_a vdd 0 sg13g2_buf_1
+
+* loop break
+Btone vcore n1 V={ainj*(sin(2*pi*f1*time)+sin(2*pi*f2*time)+sin(2*pi*f3*time))}
+Lbrk n1 vsns 1
+Cbrk vsns vinj 1
+Vinj vinj 0 dc 0 ac 1
+
+* Fourier products for the transient (measurement only: outputs into 1 ohm)
+Bx1c x1c 0 V={v(vsns)*cos(2*pi*f1*time)}
+Bx1s x1s 0 V={v(vsns)*sin(2*pi*f1*time)}
+By1c y1c 0 V={v(vcore)*cos(2*pi*f1*time)}
+By1s y1s 0 V={v(vcore)*sin(2*pi*f1*time)}
+Bx2c x2c 0 V={v(vsns)*cos(2*pi*f2*time)}
+Bx2s x2s 0 V={v(vsns)*sin(2*pi*f2*time)}
+By2c y2c 0 V={v(vcore)*cos(2*pi*f2*time)}
+By2s y2s 0 V={v(vcore)*sin(2*pi*f2*time)}
+Bx3c x3c 0 V={v(vsns)*cos(2*pi*f3*time)}
+Bx3s x3s 0 V={v(vsns)*sin(2*pi*f3*time)}
+By3c y3c 0 V={v(vcore)*cos(2*pi*f3*time)}
+By3s y3s 0 V={v(vcore)*sin(2*pi*f3*time)}
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+altermod xc.xvar1:dsubw tlevc=1
+altermod xc.xvar2:dsubw tlevc=1
+* ---- (a) quiescent core, .ac through the L/C break (the kick stays low: no transient)
+op
+let vcore_q = v(vcore)
+let vrep_q = v(xr.vrep)
+echo "vcore_q_v = $&vcore_q"
+echo "vrep_q_v = $&vrep_q"
+ac dec 40 10k 1g
+let tl = -v(vcore)/v(vsns)
+let mag = db(tl)
+let ph = 180/pi*cphase(tl)
+meas ac ugf_ac when mag=0 fall=1
+meas ac ph_ac find ph at=ugf_ac
+meas ac gain_dc_db find mag at=10k
+let pm_ac_deg = 180 + ph_ac
+let ugf_ac_mhz = ugf_ac/1e6
+echo "pm_ac_deg = $&pm_ac_deg"
+echo "ugf_ac_mhz = $&ugf_ac_mhz"
+set pmac = "$&pm_ac_deg"
+set ugfac = "$&ugf_ac_mhz"
+* ---- (b) oscillating core, transient with series injection
+alter lbrk = 1e-15
+alter cbrk = 1e-18
+save v(vcore) v(vsns) v(tp) v(tn) v(x1c) v(x1s) v(y1c) v(y1s) v(x2c) v(x2s) v(y2c) v(y2s) v(x3c) v(x3s) v(y3c) v(y3s)
+tran 4p 310n 0 8p
+meas tran ax1c integ v(x1c) from=110n to=310n
+meas tran ax1s integ v(x1s) from=110n to=310n
+meas tran ay1c integ v(y1c) from=110n to=310n
+meas tran ay1s integ v(y1s) from=110n to=310n
+meas tran ax2c integ v(x2c) from=110n to=310n
+meas tran ax2s integ v(x2s) from=110n to=310n
+meas tran ay2c integ v(y2c) from=110n to=310n
+meas tran ay2s integ v(y2s) from=110n to=310n
+meas tran ax3c integ v(x3c) from=110n to=310n
+meas tran ax3s integ v(x3s) from=110n to=310n
+meas tran ay3c integ v(y3c) from=110n to=310n
+meas tran ay3s integ v(y3s) from=110n to=310n
+meas tran osc_pp pp v(tp) from=280n to=310n
+meas tran vcore_osc avg v(vcore) from=280n to=310n
+* T = -Y/X; a phasor is (cos part) - j (sin part)
+let tc1 = -(ay1c - j(ay1s))/(ax1c - j(ax1s))
+let tc2 = -(ay2c - j(ay2s))/(ax2c - j(ax2s))
+let tc3 = -(ay3c - j(ay3s))/(ax3c - j(ax3s))
+let m1 = mag(tc1)
+let m2 = mag(tc2)
+let m3 = mag(tc3)
+let p1 = 180/pi*ph(tc1)
+let p2 = 180/pi*ph(tc2)
+let p3 = 180/pi*ph(tc3)
+echo "tone1_mag = $&m1"
+echo "tone1_deg = $&p1"
+echo "tone2_mag = $&m2"
+echo "tone2_deg = $&p2"
+echo "tone3_mag = $&m3"
+echo "tone3_deg = $&p3"
+* crossing: the bracketing pair, interpolated in log f and log |T|
+let ok = 0
+if m1 >= 1
+  if m2 < 1
+    let u = -log10(m1)/(log10(m2)-log10(m1))
+    let fu = 10^(log10(f1) + u*(log10(f2)-log10(f1)))
+    let pu = p1 + u*(p2-p1)
+    let ok = 1
+  end
+end
+if m2 >= 1
+  if m3 < 1
+    let u = -log10(m2)/(log10(m3)-log10(m2))
+    let fu = 10^(log10(f2) + u*(log10(f3)-log10(f2)))
+    let pu = p2 + u*(p3-p2)
+    let ok = 1
+  end
+end
+if ok = 1
+  let pm_osc_deg = 180 + pu
+  let ugf_osc_mhz = fu/1e6
+  echo "pm_osc_deg = $&pm_osc_deg"
+  echo "ugf_osc_mhz = $&ugf_osc_mhz"
+  let pm_deg = $pmac
+  let ugf_mhz = $ugfac
+  if pm_osc_deg < pm_deg
+    let pm_deg = pm_osc_deg
+    let ugf_mhz = ugf_osc_mhz
+  end
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+else
+  echo "no tone pair brackets |T| = 1: no margin printed (the run fails)"
+end
+.endc
+.end

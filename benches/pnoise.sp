@@ -1,0 +1,143 @@
+pnoise: phase-noise estimate of the Devarc macro at one band code (ESTIMATE: impulse sensitivity function from charge injection in transient, noise densities from .noise at frozen points)
+* The macro as transistors in RUN (as in swing), mid vtune, signoff sets code and corner.
+* Run 1: the unperturbed oscillation from the regulated DC point, kicked at 1 ns; its
+*   period t0 and, at 32 phases after a rising zero crossing of tankp - tankn, the two
+*   tank voltages.
+* Runs 2 and 3: ibias +10 % (which moves vcore through the replica) and vtune +20 mV;
+*   Kpush = df/dvcore and Kvco = df/dvtune against run 1.
+* Run 4: 32 charge packets of 20 fC (1 % of qmax, about 2 pC) into tankp, 4.03 periods
+*   apart, so that they fall at phases spread over the cycle; written to pn_tran.txt.
+* Frozen points: RFP/RFN close (1 mohm) and VFP/VFN hold the tank nodes at run 1's
+*   voltages at each of the 32 phases; .noise of the current into tankp (read by HFP)
+*   at f0 and at 1 MHz, and of vcore and vtune at 1 MHz at 8 of the phases.
+* tools/pnoise.py (the bench's post step) turns these into l1m_dbc and its terms.
+.include $ROOT/ip/wire_loads.sp
+.include $ROOT/ip/devarc_reg.sp
+.include $ROOT/ip/devarc.sp
+.include $ROOT/benches/devarc_fixture.inc
+.param dvt=0 vt={vdd/2+dvt} iinj=0 tinj0=1u tspace=1n
+IINJ 0 tankp pulse(0 {iinj} {tinj0} 5p 5p 10p {tspace})
+VFP fpv 0 dc 0
+RFP tankp fpv 1e12
+VFN fnv 0 dc 0
+RFN tankn fnv 1e12
+HFP hp 0 VFP 1
+.option method=gear reltol=1e-4
+.save v(tankp) v(tankn) v(xdut.vcore)
+.control
+set num_threads=1
+let const.dq = 20e-15
+let const.n_inj = 32
+let const.n_phase = 32
+let const.n_supply = 8
+let const.n_nodes = 2
+let const.df = 1e6
+let const.vfp = vector(32)
+let const.vfn = vector(32)
+
+* ---- run 1: unperturbed
+* kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+tran 2p 16n
+let vd = v(tankp)-v(tankn)
+meas tran ta when vd=0 rise=1 from=8n
+meas tran tb when vd=0 rise=17 from=8n
+meas tran vca avg v(xdut.vcore) from=8n to=16n
+let const.t0 = (tb-ta)/16
+let const.f0 = 1/const.t0
+let const.vc1 = vca
+let const.ta = ta
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let tk = ta + $k*const.t0/32
+  meas tran xp find v(tankp) at=$&tk
+  meas tran xn find v(tankn) at=$&tk
+  let const.vfp[$k] = xp
+  let const.vfn[$k] = xn
+end
+destroy all
+
+* ---- run 2: supply pushing through ibias +10 %
+alterparam i_bias = 22u
+reset
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+tran 2p 16n
+let vd = v(tankp)-v(tankn)
+meas tran ta when vd=0 rise=1 from=8n
+meas tran tb when vd=0 rise=17 from=8n
+meas tran vca avg v(xdut.vcore) from=8n to=16n
+let const.kpush_hz_per_v = (16/(tb-ta) - const.f0)/(vca - const.vc1)
+destroy all
+
+* ---- run 3: tuning gain, vtune +20 mV
+alterparam i_bias = 20u
+alterparam dvt = 0.02
+reset
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+tran 2p 16n
+let vd = v(tankp)-v(tankn)
+meas tran ta when vd=0 rise=1 from=8n
+meas tran tb when vd=0 rise=17 from=8n
+let const.kvco_hz_per_v = (16/(tb-ta) - const.f0)/0.02
+destroy all
+
+* ---- run 4: charge packets
+setplot const
+let t_inj0 = 12e-9
+let t_space = 4.03125*t0
+let iamp = dq/15e-12
+let tstop = t_inj0 + n_inj*t_space + 3*t0
+alterparam dvt = 0
+alterparam iinj = $&iamp
+alterparam tinj0 = $&t_inj0
+alterparam tspace = $&t_space
+reset
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+tran 2p $&tstop 0 1p
+let vd = v(tankp)-v(tankn)
+wrdata pn_tran.txt vd
+destroy all
+
+* ---- frozen points: .noise with the tank nodes held (injection source back at 0)
+alterparam iinj = 0
+reset
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+alter rfp = 1e-3
+alter rfn = 1e-3
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+  let vv = const.vfp[$k]
+  alter vfp dc = $&vv
+  let vv = const.vfn[$k]
+  alter vfn dc = $&vv
+  noise v(hp) vvt lin 1 $&const.f0 $&const.f0 1
+  setplot previous
+  print all > pn_nz_{$k}_p_w.txt
+  destroy all
+  noise v(hp) vvt lin 1 1e6 1e6 1
+  setplot previous
+  print all > pn_nz_{$k}_p_f.txt
+  destroy all
+end
+foreach j 0 1 2 3 4 5 6 7
+  let vv = const.vfp[4*$j]
+  alter vfp dc = $&vv
+  let vv = const.vfn[4*$j]
+  alter vfn dc = $&vv
+  noise v(xdut.vcore) vvt lin 1 1e6 1e6 1
+  setplot previous
+  print onoise_spectrum > pn_nz_s{$j}_vcore_f.txt
+  destroy all
+  noise v(vtune) vvt lin 1 1e6 1e6 1
+  setplot previous
+  print onoise_spectrum > pn_nz_s{$j}_vtune_f.txt
+  destroy all
+end
+setplot const
+print t_inj0 t_space n_inj dq n_phase df t0 kpush_hz_per_v kvco_hz_per_v n_nodes n_supply > pn_meta.txt
+let f0_ghz = f0/1e9
+echo "f0_ghz = $&f0_ghz"
+.endc

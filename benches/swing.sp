@@ -1,0 +1,52 @@
+swing: differential tank swing of the Devarc macro at one band code, and the peak voltages on its sg13_lv devices
+* The macro as transistors, no sequencer: it sits in RUN (regulator on, detector on,
+* output ungated, fast_en and boost low) from its regulated DC point; a kit buffer
+* kicks the tank at 1 ns. Mid vtune. signoff sets code (0..7) and the corner.
+* Prints vdiff_pp_mv (peak-to-peak of tankp - tankn over 20-25 ns), and the highest
+* and lowest voltage that any terminal of the core's sg13_lv devices sees against
+* another or against vss over 10-25 ns: pairs (tank nodes, vcore - tank, tank to tank)
+* and one bank switch of each bit (both switch nodes, drain to source), in v_lv_max_v
+* and v_lv_min_v.
+.include $ROOT/ip/wire_loads.sp
+.include $ROOT/ip/devarc_reg.sp
+.include $ROOT/ip/devarc.sp
+.include $ROOT/benches/devarc_fixture.inc
+.param vt={vdd/2}
+.option method=gear reltol=1e-4
+.save v(tankp) v(tankn) v(xdut.vcore) v(xdut.xc.xb0a.sp) v(xdut.xc.xb0a.sn)
++ v(xdut.xc.xb1a.sp) v(xdut.xc.xb1a.sn) v(xdut.xc.xb2a.sp) v(xdut.xc.xb2a.sn)
+.control
+set num_threads=1
+* kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
+altermod xdut.xc.xvar1:dsubw tlevc=1
+altermod xdut.xc.xvar2:dsubw tlevc=1
+tran 2p 25n
+let vd = v(tankp)-v(tankn)
+meas tran vdpp pp vd from=20n to=25n
+let vdiff_pp_mv = vdpp*1000
+let vcr = v(xdut.vcore)
+let s0 = v(xdut.xc.xb0a.sp)-v(xdut.xc.xb0a.sn)
+let s1 = v(xdut.xc.xb1a.sp)-v(xdut.xc.xb1a.sn)
+let s2 = v(xdut.xc.xb2a.sp)-v(xdut.xc.xb2a.sn)
+let psp = vcr-v(tankp)
+let psn = vcr-v(tankn)
+let hi = 0
+let lo = 0
+* node voltages against vss (junctions to the substrate; gates at 0 or vdd)
+foreach nd v(tankp) v(tankn) v(xdut.xc.xb0a.sp) v(xdut.xc.xb0a.sn) v(xdut.xc.xb1a.sp) v(xdut.xc.xb1a.sn) v(xdut.xc.xb2a.sp) v(xdut.xc.xb2a.sn)
+  meas tran xmax max $nd from=10n to=25n
+  meas tran xmin min $nd from=10n to=25n
+  let hi = (xmax > hi)*xmax + (xmax <= hi)*hi
+  let lo = (xmin < lo)*xmin + (xmin >= lo)*lo
+end
+* differences across devices: pair gate to drain, PMOS source to drain, switch drain to source
+foreach nd vd psp psn s0 s1 s2
+  meas tran xmax max $nd from=10n to=25n
+  meas tran xmin min $nd from=10n to=25n
+  let hi = (xmax > hi)*xmax + (xmax <= hi)*hi
+  let hi = (-xmin > hi)*(-xmin) + (-xmin <= hi)*hi
+end
+echo "vdiff_pp_mv = $&vdiff_pp_mv"
+echo "v_lv_max_v = $&hi"
+echo "v_lv_min_v = $&lo"
+.endc

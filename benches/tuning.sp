@@ -1,0 +1,55 @@
+tuning: band coverage of the Devarc macro, codes 0-7 at both ends of vtune
+* The macro as transistors in RUN, no sequencer (as in swing). For each code the
+* oscillation starts from the regulated DC point with a kick at 1 ns; the frequency is
+* taken from 20 rising zero crossings of tankp - tankn after 14 ns. vtune low (0.2 V)
+* puts the varactor's gates furthest above its well: most capacitance, lowest
+* frequency; vtune high (vdd - 0.2 V): least.
+* Prints f_min_ghz (code 7, vtune low), f_max_ghz (code 0, vtune high), for each
+* adjacent pair k, k+1 the overlap (f(k+1, high) - f(k, low)) / f(k, low) in percent
+* (overlap_k_pct), and the least of them, overlap_min_pct.
+.include $ROOT/ip/wire_loads.sp
+.include $ROOT/ip/devarc_reg.sp
+.include $ROOT/ip/devarc.sp
+.include $ROOT/benches/devarc_fixture.inc
+.param vsel=0 vt={0.2+vsel*(vdd-0.4)}
+.option method=gear reltol=1e-4
+.save v(tankp) v(tankn)
+.control
+set num_threads=1
+let flo = vector(8)
+let fhi = vector(8)
+foreach k 0 1 2 3 4 5 6 7
+  foreach side 0 1
+    alterparam code = $k
+    alterparam vsel = $side
+    reset
+*   kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
+    altermod xdut.xc.xvar1:dsubw tlevc=1
+    altermod xdut.xc.xvar2:dsubw tlevc=1
+    tran 2p 24n
+    let vd = v(tankp)-v(tankn)
+    meas tran ta when vd=0 rise=1 from=14n
+    meas tran tb when vd=0 rise=21 from=14n
+    let f = 20/(tb-ta)/1e9
+    if $side = 0
+      let const.flo[$k] = f
+    else
+      let const.fhi[$k] = f
+    end
+    echo "f_code{$k}_side{$side}_ghz = $&f"
+    destroy all
+  end
+end
+setplot const
+let f_min_ghz = flo[7]
+let f_max_ghz = fhi[0]
+echo "f_min_ghz = $&f_min_ghz"
+echo "f_max_ghz = $&f_max_ghz"
+let omin = 100
+foreach k 0 1 2 3 4 5 6
+  let ov = (fhi[$k+1] - flo[$k]) / flo[$k] * 100
+  let omin = (ov < omin)*ov + (ov >= omin)*omin
+  echo "overlap_{$k}_pct = $&ov"
+end
+echo "overlap_min_pct = $&omin"
+.endc

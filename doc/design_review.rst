@@ -1,0 +1,111 @@
+Devarc design review
+====================
+
+The plan (architecture revision 2) was reviewed before design work by reviewers who
+had no part in it, working concrete cases by hand; a second review of the plan added
+R2-1 to R2-3. Each row gives the failing case, its severity, the fix taken in this
+project, and the test or run here that covers it. "Run" names a bench of
+``signoff/devarc.toml``; rows not yet covered say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - vref on the amplifier's non-inverting input with a PMOS pass is positive
+       feedback: from a dead start vcore stays at 0 V or runs to vdda across
+       sg13_lv devices.
+     - blocks binding rows
+     - vcore on the input at the mirror's diode side, vref on the output side
+       (``ip/devarc_ota.sp``).
+     - ``startup`` from a dead start at every corner (replica_startup row, and
+       vcore_max_v); ``ldo_loop`` phase at low frequency.
+   * - DR-2
+     - At code 7, vtune at the high-capacitance end, slow 85 C, Rp is about
+       200 ohm; the margin row needs gmn+gmp >= 25 mS; long-L pairs overrun the
+       tank capacitance.
+     - blocks binding rows
+     - Pairs L 0.13 um, W 192 um each, sized at ss 85 C for about 1.8 mA at the
+       start-up point; their capacitance booked in the fixed part.
+     - ``margin`` at slow, -40 and 85 C, 30 samples; ``tuning`` f_max at slow.
+   * - DR-3
+     - The voltage-limited core draws 1.5-3 times its quiescent current while
+       oscillating: power at typical and the pass at slow cold were sized for the
+       wrong current.
+     - blocks binding rows
+     - The oscillating current measured (about Iq + 1.9 mA at typical); the
+       replica runs at a high current density only during start-up (boost) and
+       at a quarter of it in RUN, which sets vcore near 0.86 V at typical; the
+       pass sized for the slow-cold oscillating current.
+     - ``top`` prints the oscillating core current and p_total_mw; ``mc_osc``
+       prints the pass headroom.
+   * - DR-4
+     - Varactor gates at vcore/2 with vtune stopping at vdd-0.2 give a narrow
+       window at slow: gaps between codes.
+     - blocks binding rows
+     - Varactor 2 x sg13_hv_svaricap Nx=10, 9.74 x 0.8 um; bank step 72 fF.
+     - ``tuning`` at every corner prints each adjacent overlap.
+   * - DR-5
+     - With the clock running in power-down, a free-running clock gate and
+       synchroniser flops cost 1.6-2.9 uA against 2 uA; a d_cosim sequencer
+       counts none of it.
+     - blocks a binding row
+     - One kit gate at the clk32 pin enabled by an asynchronously set latch;
+       ``pdown`` runs the synthesised sequencer as kit-cell transistors.
+     - ``pdown`` at fast (powerdown_current row).
+   * - DR-6
+     - The vcore pole (Cdec against the core's conductance) lies below the OTA's
+       pole: phase margin 29-43 deg.
+     - blocks a binding row
+     - The pass gate is the dominant pole by design (gate compensation), unity
+       gain well below the vcore pole.
+     - ``ldo_loop`` at every corner prints pm_deg and the unity-gain frequency.
+   * - DR-7
+     - At slow -40 C no mid-level clamp can reset the tank; a symmetric core
+       never starts in simulation.
+     - blocks binding rows
+     - A kick (sg13_lv NMOS from tankp through 1 kohm rppd to vss) pulsed for one
+       clk32 cycle; N_TO leads to FAULT.
+     - ``top`` prints the time from the kick to full swing.
+   * - DR-8
+     - en low mid-sequence is ignored; out_en rises after en fell.
+     - degrades
+     - A synchronised en low sends every state to STOP; out_en and ready only
+       while the synchronised en is high.
+     - Icarus bench ``rtl/tb/tb_devarc_seq.sv`` (make seq-test); the logic_bench
+       row's command bench is not built yet (signoff/pending).
+   * - DR-9
+     - At a minute an oscillation point the runs add to 224 CPU-minutes.
+     - degrades
+     - Every oscillation bench starts from the regulated DC point with a kick at
+       1 ns; one oscillation point about 5-8 s.
+     - Each bench's CPU time from one whole run, in the README's run notes.
+   * - R2-1
+     - ldo_loop's .ac sees the quiescent core (10-17 mS); oscillating, the core
+       is about 2.8 mS and the pass carries more current: the margin in the
+       working state can be far lower than the row shows.
+     - blocks a binding row
+     - ``ldo_loop`` also measures the loop gain in transient with the core
+       oscillating (injected tones) and prints the worse margin.
+     - ``ldo_loop`` (pm_deg is the worse of pm_ac_deg and pm_osc_deg).
+   * - R2-2
+     - Off bank switches biased at vdd see the tank swing on top: about 1.8 V on
+       1.2 V devices at slow, cold, vdd 1.32 V.
+     - degrades (wear-out)
+     - Off switch nodes biased at vcore/2 by one rhigh divider a bit.
+     - ``swing`` prints v_lv_max_v; row lv_peak_stress at code 0 with vdd 1.08
+       and 1.32 V at every corner.
+   * - R2-3
+     - A short en pulse between clock edges sets the clock-gate latch, which
+       never clears (clock running in power-down), or clears with the
+       synchronised en stuck high.
+     - blocks a binding row
+     - The latch clears only while clk32 is low with the state OFF and en and
+       both synchroniser flops low.
+     - Icarus bench (short pulses, full run); ``pdown`` after a full run and
+       after short en pulses.

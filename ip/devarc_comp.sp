@@ -1,0 +1,58 @@
+* devarc_comp: ready comparator of Devarc, continuous time, with hysteresis.
+* Ports: inp inn  vpk and vrf from devarc_peakdet (0.08-0.9 V)
+*        out      ready_a, vdd logic, high when inp > inn; low while en is low
+*        en       vdd logic, high: comparator biased (det_en)
+*        ib       about 5 uA sunk from this port by the regulator's bias (zero in
+*                 power-down)
+*        vdd vss  logic rail, ground
+* PMOS input pair (with no signal the inputs sit 0.08-0.31 V above vss), NMOS diode
+* loads with a cross-coupled NMOS pair of 1.2 times their width: positive feedback that
+* gives about +-n*Vt*ln(1.2) of hysteresis in weak inversion; simulated, the rising trip
+* is at inp - inn = +14 mV at tt 27 C (ramp of 0.64 mV/ns, so it includes the delay). A ratio
+* of 1.5 gave +26 mV, too close to the detector's no-signal offset. A mirror stage
+* turns the two load currents into one node x (high while inp < inn), and a NOR with
+* en_b gives out.
+* The threshold itself is the detector's offset I*Rthr (vrf - vpk = 35 mV at no signal);
+* the comparator trips near vpk = vrf and adds its hysteresis: ready_a rises at a tank
+* amplitude of 107-156 mV a side over the corners and crossings (benches/detect.sp) and
+* falls again about 20-25 ns after the signal stops.
+* Power-down: tail and second stage off through the mirror's gate line; x is pulled to
+* vdd, so that out stays low while the comparator wakes up.
+.subckt devarc_comp inp inn out en ib vdd vss
+
+* enable inverter, minimum size
+XMENP en_b en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMENN en_b en vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* ---- bias: PMOS diode at ib (5 units of 1/0.5 um), switched into a diode by MSW;
+* L 0.5 um keeps the gate line small so that it settles in a few ns (estimate)
+XM0 ib pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
+XMSW ib en_b pb vdd sg13_lv_pmos w=0.5u l=0.13u
+XMPU pb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* ---- input stage: tail 5 uA (5 units)
+XMT tail pb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=5
+* input pair 4/0.5 um: weak inversion at 2.5 uA; offset sigma of a few mV (estimate,
+* no mismatch run yet)
+XM1 d1 inp tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
+XM2 d2 inn tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
+* diode loads and the cross-coupled pair, W ratio 1.2: the hysteresis
+XM3 d1 d1 vss vss sg13_lv_nmos w=2u l=0.5u
+XM4 d2 d2 vss vss sg13_lv_nmos w=2u l=0.5u
+XM5 d1 d2 vss vss sg13_lv_nmos w=2.4u l=0.5u
+XM6 d2 d1 vss vss sg13_lv_nmos w=2.4u l=0.5u
+
+* ---- second stage: x = I(M3) mirrored up through M9/M10 against I(M4) mirrored down
+XM7 x d2 vss vss sg13_lv_nmos w=2u l=0.5u
+XM8 y d1 vss vss sg13_lv_nmos w=2u l=0.5u
+XM9 y y vdd vdd sg13_lv_pmos w=2u l=0.5u
+XM10 x y vdd vdd sg13_lv_pmos w=2u l=0.5u
+* x held at vdd while en is low
+XMXU x en vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+
+* ---- out = NOR(x, en_b): low while en is low; drives the synchroniser's first flop
+XMOP1 no x vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMOP2 out en_b no vdd sg13_lv_pmos w=1u l=0.13u
+XMON1 out x vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMON2 out en_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+.ends devarc_comp
