@@ -12,15 +12,25 @@ ldo_loop: regulator loop gain with the core as its load, quiescent (.ac) and osc
 *     vsns (Middlebrook voltage injection) while the core oscillates after a kick
 *     at 1 ns; T at each tone from the Fourier components of v(vcore) and v(vsns)
 *     over a window of whole periods; |T| = 1 and its phase interpolated in log f.
-* Prints pm_ac_deg, ugf_ac_mhz, pm_osc_deg, ugf_osc_mhz, and pm_deg (the worse
-* margin) with ugf_mhz (its crossing).
+*     Check of this reading (run once at typical, not part of this deck): with the
+*     core replaced by a linear load (71.4 ohm, 12.23 mA and 1 pF: 1.9 mA and 14 mS
+*     at 1.009 V) the tones gave |T| within 2 % and its phase within 1.1 deg of the
+*     .ac values at 5, 10 and 15 MHz. kickon = 0 leaves the kick out (the core then
+*     still starts by itself within the run: its kick device makes it asymmetric).
+* Both states of the regulator are measured: running (fast_en low) and wake-up
+* (fast_en high: the amplifier's boost tail is on, and the kick comes in this state).
+* Prints pm_ac_deg, ugf_ac_mhz, pm_osc_deg, ugf_osc_mhz (running state), the same
+* with _wake (wake-up state), and pm_deg, the worst of the four margins, with
+* ugf_mhz, its crossing.
 * The kit's hv varactor diode (dsubw, vj = 0.1 V) has a junction potential that
 * turns negative above about 60 C with tlevc = 0; the deck selects tlevc = 1 for
 * it (bench-level model option, recorded), as the core's benches do.
 .include $ROOT/ip/devarc_reg.sp
 .param fast=0
 .param ainj=4m kickon=1
-* tones: whole periods in the 200 ns window; three times higher in the fast (wake-up) state
+* tones: 5, 10, 15 MHz (running state; window 110-310 ns, whole periods of each);
+* three times higher in the wake-up state (fast_en high), whose crossing is higher
+* (window 50-116.7 ns, one period of the lowest)
 .param f1={5meg*(1+2*fast)} f2={10meg*(1+2*fast)} f3={15meg*(1+2*fast)}
 .csparam f1={f1} f2={f2} f3={f3}
 
@@ -38,7 +48,10 @@ Xbre reg_en re_a vdd 0 sg13g2_buf_1
 Vfe fe_s 0 {fast*vdd}
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp vsns devarc_reg_k
+* boost follows fast_en here: in the wake-up state (REG, CORE) both are high
+Rbo fe_s bo_a 1k
+Xbbo boost bo_a vdd 0 sg13g2_buf_1
+XR vdda vdd 0 ibias reg_en fast_en boost vcore ib_det ib_comp vsns devarc_reg_k
 * detector and comparator bias inputs: diode PMOS from vdd
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
@@ -79,46 +92,60 @@ By3s y3s 0 V={v(vcore)*sin(2*pi*f3*time)}
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+set pmw = 1000
+foreach st 0 1
+alterparam fast = $st
+reset
 altermod xc.xvar1:dsubw tlevc=1
 altermod xc.xvar2:dsubw tlevc=1
+if $st = 0
+  set sfx = ""
+  set tw0 = 110n
+  set tw1 = 310n
+else
+  set sfx = "_wake"
+  set tw0 = 50n
+  set tw1 = 116.6667n
+end
 * ---- (a) quiescent core, .ac through the L/C break (the kick stays low: no transient)
 op
 let vcore_q = v(vcore)
 let vrep_q = v(xr.vrep)
-echo "vcore_q_v = $&vcore_q"
-echo "vrep_q_v = $&vrep_q"
+echo "vcore_q{$sfx}_v = $&vcore_q"
+echo "vrep_q{$sfx}_v = $&vrep_q"
 ac dec 40 10k 1g
 let tl = -v(vcore)/v(vsns)
 let mag = db(tl)
 let ph = 180/pi*cphase(tl)
 meas ac ugf_ac when mag=0 fall=1
 meas ac ph_ac find ph at=ugf_ac
-meas ac gain_dc_db find mag at=10k
-let pm_ac_deg = 180 + ph_ac
-let ugf_ac_mhz = ugf_ac/1e6
-echo "pm_ac_deg = $&pm_ac_deg"
-echo "ugf_ac_mhz = $&ugf_ac_mhz"
-set pmac = "$&pm_ac_deg"
-set ugfac = "$&ugf_ac_mhz"
+let pm_ac = 180 + ph_ac
+let ugf_ac_m = ugf_ac/1e6
+echo "pm_ac{$sfx}_deg = $&pm_ac"
+echo "ugf_ac{$sfx}_mhz = $&ugf_ac_m"
+if pm_ac < $pmw
+  set pmw = "$&pm_ac"
+  set ugfw = "$&ugf_ac_m"
+end
 * ---- (b) oscillating core, transient with series injection
 alter lbrk = 1e-15
 alter cbrk = 1e-18
 save v(vcore) v(vsns) v(tp) v(tn) v(x1c) v(x1s) v(y1c) v(y1s) v(x2c) v(x2s) v(y2c) v(y2s) v(x3c) v(x3s) v(y3c) v(y3s)
-tran 4p 310n 0 8p
-meas tran ax1c integ v(x1c) from=110n to=310n
-meas tran ax1s integ v(x1s) from=110n to=310n
-meas tran ay1c integ v(y1c) from=110n to=310n
-meas tran ay1s integ v(y1s) from=110n to=310n
-meas tran ax2c integ v(x2c) from=110n to=310n
-meas tran ax2s integ v(x2s) from=110n to=310n
-meas tran ay2c integ v(y2c) from=110n to=310n
-meas tran ay2s integ v(y2s) from=110n to=310n
-meas tran ax3c integ v(x3c) from=110n to=310n
-meas tran ax3s integ v(x3s) from=110n to=310n
-meas tran ay3c integ v(y3c) from=110n to=310n
-meas tran ay3s integ v(y3s) from=110n to=310n
-meas tran osc_pp pp v(tp) from=280n to=310n
-meas tran vcore_osc avg v(vcore) from=280n to=310n
+tran 4p $tw1 0 8p
+meas tran ax1c integ v(x1c) from=$tw0 to=$tw1
+meas tran ax1s integ v(x1s) from=$tw0 to=$tw1
+meas tran ay1c integ v(y1c) from=$tw0 to=$tw1
+meas tran ay1s integ v(y1s) from=$tw0 to=$tw1
+meas tran ax2c integ v(x2c) from=$tw0 to=$tw1
+meas tran ax2s integ v(x2s) from=$tw0 to=$tw1
+meas tran ay2c integ v(y2c) from=$tw0 to=$tw1
+meas tran ay2s integ v(y2s) from=$tw0 to=$tw1
+meas tran ax3c integ v(x3c) from=$tw0 to=$tw1
+meas tran ax3s integ v(x3s) from=$tw0 to=$tw1
+meas tran ay3c integ v(y3c) from=$tw0 to=$tw1
+meas tran ay3s integ v(y3s) from=$tw0 to=$tw1
+meas tran osc_pp pp v(tp) from=$tw0 to=$tw1
+meas tran vcore_osc avg v(vcore) from=$tw0 to=$tw1
 * T = -Y/X; a phasor is (cos part) - j (sin part)
 let tc1 = -(ay1c - j(ay1s))/(ax1c - j(ax1s))
 let tc2 = -(ay2c - j(ay2s))/(ax2c - j(ax2s))
@@ -129,12 +156,12 @@ let m3 = mag(tc3)
 let p1 = 180/pi*ph(tc1)
 let p2 = 180/pi*ph(tc2)
 let p3 = 180/pi*ph(tc3)
-echo "tone1_mag = $&m1"
-echo "tone1_deg = $&p1"
-echo "tone2_mag = $&m2"
-echo "tone2_deg = $&p2"
-echo "tone3_mag = $&m3"
-echo "tone3_deg = $&p3"
+echo "tone1{$sfx}_mag = $&m1"
+echo "tone1{$sfx}_deg = $&p1"
+echo "tone2{$sfx}_mag = $&m2"
+echo "tone2{$sfx}_deg = $&p2"
+echo "tone3{$sfx}_mag = $&m3"
+echo "tone3{$sfx}_deg = $&p3"
 * crossing: the bracketing pair, interpolated in log f and log |T|
 let ok = 0
 if m1 >= 1
@@ -154,20 +181,24 @@ if m2 >= 1
   end
 end
 if ok = 1
-  let pm_osc_deg = 180 + pu
-  let ugf_osc_mhz = fu/1e6
-  echo "pm_osc_deg = $&pm_osc_deg"
-  echo "ugf_osc_mhz = $&ugf_osc_mhz"
-  let pm_deg = $pmac
-  let ugf_mhz = $ugfac
-  if pm_osc_deg < pm_deg
-    let pm_deg = pm_osc_deg
-    let ugf_mhz = ugf_osc_mhz
+  let pm_osc = 180 + pu
+  let ugf_osc_m = fu/1e6
+  echo "pm_osc{$sfx}_deg = $&pm_osc"
+  echo "ugf_osc{$sfx}_mhz = $&ugf_osc_m"
+  if pm_osc < $pmw
+    set pmw = "$&pm_osc"
+    set ugfw = "$&ugf_osc_m"
   end
-  echo "pm_deg = $&pm_deg"
-  echo "ugf_mhz = $&ugf_mhz"
 else
-  echo "no tone pair brackets |T| = 1: no margin printed (the run fails)"
+  echo "no tone pair brackets |T| = 1: no margin printed for this state (the run fails)"
+  set pmw = "nan"
+end
+end
+if $pmw = "nan"
+  echo "pm_deg not printed"
+else
+  echo "pm_deg = $pmw"
+  echo "ugf_mhz = $ugfw"
 end
 .endc
 .end

@@ -117,8 +117,8 @@ end
 let d1 = abs(i_total_ua - i_noclk_ua)
 let d2 = abs(i_after_run_ua - i_noclk_ua)
 let d3 = abs(i_after_pulse_ua - i_noclk_ua)
-let di_clk_ua = (d1 > d2)*d1 + (d1 <= d2)*d2
-let di_clk_ua = (di_clk_ua > d3)*di_clk_ua + (di_clk_ua <= d3)*d3
+let di_clk_ua = (d1  gt  d2)*d1 + (d1  le  d2)*d2
+let di_clk_ua = (di_clk_ua  gt  d3)*di_clk_ua + (di_clk_ua  le  d3)*d3
 let t_ready_ns = (t_rdy - t_en) * 1e9
 echo "i_total_ua = $&i_total_ua"
 echo "i_after_run_ua = $&i_after_run_ua"

@@ -22,7 +22,7 @@ RFP tankp fpv 1e12
 VFN fnv 0 dc 0
 RFN tankn fnv 1e12
 HFP hp 0 VFP 1
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(tankp) v(tankn) v(xdut.vcore)
 .control
 set num_threads=1
@@ -39,7 +39,7 @@ let const.vfn = vector(32)
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 2p 16n
+tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
@@ -62,7 +62,7 @@ alterparam i_bias = 22u
 reset
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 2p 16n
+tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
@@ -76,7 +76,7 @@ alterparam dvt = 0.02
 reset
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 2p 16n
+tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
@@ -96,7 +96,7 @@ alterparam tspace = $&t_space
 reset
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 2p $&tstop 0 1p
+tran 5p $&tstop 0 5p
 let vd = v(tankp)-v(tankn)
 wrdata pn_tran.txt vd
 destroy all

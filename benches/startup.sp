@@ -1,6 +1,6 @@
 startup: regulator, replica and buffers from a dead start
 * Both rails ramp from 0 to full in 100 ns (from 10 ns) through 0.5 ohm; the SoC's
-* 20 uA bias sink runs throughout (10 Mohm beside it). At t_en = 150 ns kit
+* 20 uA bias sink runs throughout (10 Mohm beside it). At t_en = 120 ns kit
 * buffers (sg13g2_buf_1 on vdd, inputs from pulse sources through 1 kohm, 100 ps
 * edges) raise reg_en, fast_en and buf_en together; fast_en stays high (the wake-up
 * state). The regulator (devarc_reg) feeds the core (code 4, vtune 0.6 V through
@@ -21,7 +21,7 @@ startup: regulator, replica and buffers from a dead start
 *   vrep_v, vcore_v  final values
 * The kit's hv varactor diode needs tlevc = 1 above about 60 C (see ldo_loop.sp).
 .include $ROOT/ip/devarc_reg.sp
-.param ten=150n tstop=550n
+.param ten=120n tstop=470n
 .csparam vhalf={vdd/2}
 
 Vdda vdda_s 0 PWL(0 0 10n 0 110n {vdda})
@@ -36,13 +36,15 @@ Rre en_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
 Rfe en_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
+Rbo en_s bo_a 1k
+Xbbo boost bo_a vdd 0 sg13g2_buf_1
 Rbe en_s be_a 1k
 Xbbe buf_en be_a vdd 0 sg13g2_buf_1
 Voe oe_s 0 0
 Roe oe_s oe_a 1k
 Xboe out_en oe_a vdd 0 sg13g2_buf_1
 
-XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp devarc_reg
+XR vdda vdd 0 ibias reg_en fast_en boost vcore ib_det ib_comp devarc_reg
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
 
@@ -86,14 +88,14 @@ set num_threads=1
 altermod xc.xvar1:dsubw tlevc=1
 altermod xc.xvar2:dsubw tlevc=1
 save v(vcore) v(xr.xk.vrep) v(xr.xk.vg) v(xr.xk.vref) v(reg_en) v(buf_en) v(m1c) v(m2c) v(vdda) v(tp) v(tn)
-tran 20p 550n
+tran 20p 470n
 meas tran t_re when v(reg_en)=vhalf rise=1
 meas tran t_be when v(buf_en)=vhalf rise=1
 meas tran vcore_max_v max v(vcore)
-meas tran vcore_v find v(vcore) at=550n
-meas tran vrep_v find v(xr.xk.vrep) at=550n
-meas tran g1a_end find v(m1c) at=550n
-meas tran g1b_end find v(m2c) at=550n
+meas tran vcore_v find v(vcore) at=470n
+meas tran vrep_v find v(xr.xk.vrep) at=470n
+meas tran g1a_end find v(m1c) at=470n
+meas tran g1b_end find v(m2c) at=470n
 let e1 = abs(v(vcore) - v(xr.xk.vrep))
 let e2 = abs(v(vcore) - vrep_v)
 let b1 = abs(v(m1c) - g1a_end)/g1a_end
@@ -106,7 +108,5 @@ let t_vcore_ns = (max(te1,te2) - t_re)*1e9
 let t_buffer_ns = (max(tb1,tb2) - t_be)*1e9
 echo "t_vcore_ns = $&t_vcore_ns"
 echo "t_buffer_ns = $&t_buffer_ns"
-meas tran tpp pp v(tp) from=500n to=550n
-wrdata $ROOT/build/scratch/reg/su.txt v(vcore) v(xr.xk.vrep) v(tp) v(tn) v(m1c) v(vdda) v(xr.xk.vg) v(xr.xk.vref)
 .endc
 .end

@@ -12,7 +12,7 @@ swing: differential tank swing of the Devarc macro at one band code, and the pea
 .include $ROOT/ip/devarc.sp
 .include $ROOT/benches/devarc_fixture.inc
 .param vt={vdd/2}
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(tankp) v(tankn) v(xdut.vcore) v(xdut.xc.xb0a.sp) v(xdut.xc.xb0a.sn)
 + v(xdut.xc.xb1a.sp) v(xdut.xc.xb1a.sn) v(xdut.xc.xb2a.sp) v(xdut.xc.xb2a.sn)
 .control
@@ -20,7 +20,7 @@ set num_threads=1
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 2p 25n
+tran 5p 25n
 let vd = v(tankp)-v(tankn)
 meas tran vdpp pp vd from=20n to=25n
 let vdiff_pp_mv = vdpp*1000
@@ -36,15 +36,15 @@ let lo = 0
 foreach nd v(tankp) v(tankn) v(xdut.xc.xb0a.sp) v(xdut.xc.xb0a.sn) v(xdut.xc.xb1a.sp) v(xdut.xc.xb1a.sn) v(xdut.xc.xb2a.sp) v(xdut.xc.xb2a.sn)
   meas tran xmax max $nd from=10n to=25n
   meas tran xmin min $nd from=10n to=25n
-  let hi = (xmax > hi)*xmax + (xmax <= hi)*hi
-  let lo = (xmin < lo)*xmin + (xmin >= lo)*lo
+  let hi = (xmax  gt  hi)*xmax + (xmax  le  hi)*hi
+  let lo = (xmin  lt  lo)*xmin + (xmin  ge  lo)*lo
 end
 * differences across devices: pair gate to drain, PMOS source to drain, switch drain to source
 foreach nd vd psp psn s0 s1 s2
   meas tran xmax max $nd from=10n to=25n
   meas tran xmin min $nd from=10n to=25n
-  let hi = (xmax > hi)*xmax + (xmax <= hi)*hi
-  let hi = (-xmin > hi)*(-xmin) + (-xmin <= hi)*hi
+  let hi = (xmax  gt  hi)*xmax + (xmax  le  hi)*hi
+  let hi = (-xmin  gt  hi)*(-xmin) + (-xmin  le  hi)*hi
 end
 echo "vdiff_pp_mv = $&vdiff_pp_mv"
 echo "v_lv_max_v = $&hi"

@@ -59,7 +59,7 @@ XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
 XLN2 dn2 outn vdd_div 0 sg13g2_inv_2
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(vdd) v(vdda) v(tankp) v(tankn) v(outp) v(outn) v(en) v(ready) v(xdut.out_en) v(xdut.kick) i(VVDDA) i(VVDD)
 .control
 set num_threads=1
@@ -93,7 +93,7 @@ meas tran t_sw when vd=$&a90 rise=1 from=$&t_k
 let t_on_ns = (t_oe - t_en)*1e9
 let amp_err_pct = abs(a_u - a_f)/a_f*100
 let f_out_ghz = 20/(tb-ta)/1e9
-let out_swing_pct = ((po < pn)*po + (po >= pn)*pn)/vdd*100
+let out_swing_pct = ((po  lt  pn)*po + (po  ge  pn)*pn)/vdd*100
 let p_total_mw = -(ia*vdda + id*vdd)*1000
 let i_vdda_osc_ma = -ia*1000
 let t_start_ns = (t_sw - t_k)*1e9

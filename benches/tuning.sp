@@ -1,7 +1,7 @@
 tuning: band coverage of the Devarc macro, codes 0-7 at both ends of vtune
 * The macro as transistors in RUN, no sequencer (as in swing). For each code the
 * oscillation starts from the regulated DC point with a kick at 1 ns; the frequency is
-* taken from 20 rising zero crossings of tankp - tankn after 14 ns. vtune low (0.2 V)
+* taken from 20 rising zero crossings of tankp - tankn after 11 ns. vtune low (0.2 V)
 * puts the varactor's gates furthest above its well: most capacitance, lowest
 * frequency; vtune high (vdd - 0.2 V): least.
 * Prints f_min_ghz (code 7, vtune low), f_max_ghz (code 0, vtune high), for each
@@ -12,7 +12,7 @@ tuning: band coverage of the Devarc macro, codes 0-7 at both ends of vtune
 .include $ROOT/ip/devarc.sp
 .include $ROOT/benches/devarc_fixture.inc
 .param vsel=0 vt={0.2+vsel*(vdd-0.4)}
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .save v(tankp) v(tankn)
 .control
 set num_threads=1
@@ -26,10 +26,10 @@ foreach k 0 1 2 3 4 5 6 7
 *   kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
     altermod xdut.xc.xvar1:dsubw tlevc=1
     altermod xdut.xc.xvar2:dsubw tlevc=1
-    tran 2p 24n
+    tran 5p 20n
     let vd = v(tankp)-v(tankn)
-    meas tran ta when vd=0 rise=1 from=14n
-    meas tran tb when vd=0 rise=21 from=14n
+    meas tran ta when vd=0 rise=1 from=11n
+    meas tran tb when vd=0 rise=21 from=11n
     let f = 20/(tb-ta)/1e9
     if $side = 0
       let const.flo[$k] = f
@@ -48,7 +48,7 @@ echo "f_max_ghz = $&f_max_ghz"
 let omin = 100
 foreach k 0 1 2 3 4 5 6
   let ov = (fhi[$k+1] - flo[$k]) / flo[$k] * 100
-  let omin = (ov < omin)*ov + (ov >= omin)*omin
+  let omin = (ov  lt  omin)*ov + (ov  ge  omin)*omin
   echo "overlap_{$k}_pct = $&ov"
 end
 echo "overlap_min_pct = $&omin"

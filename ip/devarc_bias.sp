@@ -1,38 +1,60 @@
 * devarc_bias: the regulator's currents from the 20 uA that the SoC sinks from
 * the ibias pin.
 * Ports: ibias    pin; the SoC sinks 20 uA from it (blocked here in power-down)
-*         irep     sources i_rep into the replica: 20 uA, 100 uA while fast
-*         vbn      gate of the error amplifier's NMOS tail (10 uA diode; 10 uA tail)
+*         irep     sources i_rep into the replica: 5 uA running; 24 uA while boost
+*                  (start-up); five times either while fast (the replica's fast
+*                  units, same density)
+*         vbn      gate of the error amplifier's NMOS tail (10 uA diode; 20 uA tail)
 *         vbnf     gate of the amplifier's boost tail (20 uA diode; 80 uA tail) while
 *                  fast; held at vss otherwise
 *         ib_det   sinks 5 uA from the detector's PMOS diode (0 in power-down)
 *         ib_comp  sinks 5 uA from the comparator's PMOS diode (0 in power-down)
 *         en, en_b     reg_en at vdda level and its complement
 *         fast, fast_b fast_en at vdda level and its complement
+*         boost, boost_b  boost at vdda level and its complement (boost only
+*                  while fast: REG and CORE)
 *         vdda vss
+* Replica current (DR-3): the core's quiescent current is K x i_rep (K = 96). The
+* start-up margin at ss 85 C needs about 2.3 mA (24 uA), but the voltage-limited core
+* then draws about 3.9 mA oscillating at typical, over the power budget. So i_rep is
+* 24 uA only while boost is high (REG and CORE, until the oscillation is detected) and
+* 5 uA from SETTLE on, which sets vcore near 0.86 V at typical: about 2.4 mA
+* oscillating. The oscillation, once started, holds at the running point (it is
+* voltage-limited; the large-signal loop gain stays above one).
 * All devices sg13_hv (vdda reaches 1.98 V). Static current from vdda with en
-* high and fast low: 20 (ibias) + 20 (i_rep) + 10 (NMOS diode) = 50 uA, plus the
-* 10 uA tail in devarc_ota; 10 uA more on vdd through ib_det and ib_comp.
+* high and fast low: 20 (ibias) + 5 (i_rep) + 10 (NMOS diode) = 35 uA, plus the
+* 20 uA tail in devarc_ota; 10 uA more on vdd through ib_det and ib_comp.
 * Wake-up: every gate node here is small enough that its own current settles it
 * in tens of ns (vbp is pulled down from vdda by the 20 uA pin current alone).
-.subckt devarc_bias ibias irep vbn vbnf ib_det ib_comp en en_b fast fast_b vdda vss
+.subckt devarc_bias ibias irep vbn vbnf ib_det ib_comp en en_b fast fast_b boost boost_b vdda vss
 
 * series switch: the pin reaches the PMOS diode only while en is high. An NMOS,
 * because the diode node sits at vdda - Vsg (about 0.6 V at slow-cold), where a
-* PMOS switch would not turn on. With en low the SoC's sink pulls the pin down
-* until the switch's source junction clamps it; nothing flows from vdda.
+* PMOS switch would not turn on.
 XMSW vbp en ibias vss sg13_hv_nmos w=4u l=0.45u
+* pin clamp while en is low: the SoC's sink keeps pulling; left alone it drags the
+* pin below vss (-0.5 V at fast-hot), which turns the series switch on from its
+* source side (Vgs = +0.5 V) and takes the 20 uA from vdda. The clamp gives the
+* sink its current from vss and holds the pin within about 30 mV of vss.
+XMCL ibias en_b vss vss sg13_hv_nmos w=4u l=0.45u
 
 * PMOS reference diode and mirrors, l = 1 um, 2 uA/um: Vsg about 0.85 V typical,
 * 1.05 V slow-cold, so the i_rep output keeps Vsd >= 0.42 V above its Vdsat at
 * slow-cold (vdda 1.62 V, vrep 1.2 V). 62 um^2 of gate in all on vbp.
 XMP0 vbp  vbp vdda vdda sg13_hv_pmos w=10u l=1u
-XMP1 irep vbp vdda vdda sg13_hv_pmos w=10u l=1u
+* i_rep running: 5 uA (1/4 of the diode)
+XMP1 irep vbp vdda vdda sg13_hv_pmos w=2.5u l=1u
+* i_rep start-up: 19 uA more while boost (gate switched between vbp and vdda)
+XMP1B irep vbpb vdda vdda sg13_hv_pmos w=9.5u l=1u
+XSPB vbp boost vbpb vss sg13_hv_nmos w=2u l=0.45u
+XUPB vbpb boost vdda vdda sg13_hv_pmos w=1u l=0.45u
 XMP2 vbn  vbp vdda vdda sg13_hv_pmos w=5u l=1u
-* boost while fast: 4 x i_rep for the replica (same density: vrep unchanged) and
-* 20 uA for the boost tail's diode. Their gates are switched between vbp and vdda,
-* so that no switch sits in series with an output.
-XMP3 irep vbpf vdda vdda sg13_hv_pmos w=40u l=1u ng=4
+* while fast: 4 x i_rep for the replica's fast units (same density: vrep unchanged)
+* and 20 uA for the boost tail's diode. Their gates are switched between vbp and
+* vdda, so that no switch sits in series with an output. 4 x 5 uA running; 4 x 19 uA
+* more with boost (boost is high only while fast is, so vbpb serves both).
+XMP3 irep vbpf vdda vdda sg13_hv_pmos w=10u l=1u
+XMP3B irep vbpb vdda vdda sg13_hv_pmos w=38u l=1u ng=4
 XMP4 vbnf vbpf vdda vdda sg13_hv_pmos w=10u l=1u
 XSPF vbp fast vbpf vss sg13_hv_nmos w=2u l=0.45u
 XUPF vbpf fast vdda vdda sg13_hv_pmos w=1u l=0.45u

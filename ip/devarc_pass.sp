@@ -7,11 +7,16 @@
 
 * pass: sg13_hv PMOS 2000u/0.45u (200 fingers of 10 um). Sized for 5 mA (core
 * oscillating at slow-cold, DR-3) with vdda - vcore = 0.42 V and the gate no lower
-* than about 0.6 V, above the amplifier's output floor (vref 1.2 V - Vgs of the pair).
+* than about 0.6 V, above the amplifier's output floor (the pair's common source,
+* vref 1.2 V - Vgs, plus the output device's Vdsat). A 100 um hv PMOS gives only
+* 0.3-0.5 mA at Vsg 1.0-1.1 V and Vsd 0.42 V at ss -40 C, hence the width.
 XMP vcore vg vdda vdda sg13_hv_pmos w=2000u l=0.45u ng=200
-* gate compensation: cap_cmim from the gate to the pass source (vdda), so that the
-* gate is the dominant pole with the pass's own gate capacitance (DR-6)
-XCC vdda vg cap_cmim w=35u l=35u
+* gate compensation: cap_cmim 70u x 70u (7.4 pF) from the gate to the pass source
+* (vdda), beside the pass's own 6-7 pF: the gate is the dominant pole (DR-6), and
+* gm_ota / C_gate puts the loop's crossing at 4-9 MHz in the running state, well
+* below the vcore pole (the core's 10-14 mS on Cdec, about 50 MHz). To vdda, so that
+* vdda steps reach the gate and the pass's Vsg holds.
+XCC vdda vg cap_cmim w=70u l=70u
 
 * off: gate pulled to vdda, vcore pulled to vss
 XUP vg en vdda vdda sg13_hv_pmos w=2u l=0.45u

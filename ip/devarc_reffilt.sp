@@ -15,8 +15,9 @@ XC vout vss cap_cmim w=63u l=63u
 
 * bypass: hv transmission gate. The NMOS conducts at fast-hot (vref 0.8 V, gate
 * 1.98 V), the PMOS at slow-cold (vref 1.2 V, gate at 0); at 1.0-1.2 V the NMOS
-* (body at vss) is nearly off, so the PMOS is the wide one. About 2-3 kohm
-* against 6 pF: the filter follows the replica within about 15 ns while bypassed.
-XSN vin fast   vout vss  sg13_hv_nmos w=10u l=0.45u
-XSP vin fast_b vout vdda sg13_hv_pmos w=30u l=0.45u ng=3
+* (body at vss) is weak, so the PMOS is the wide one; at slow-cold both are weak
+* while vref is low, which sets the width: the filter follows the replica within
+* tens of ns while bypassed. Wider would put more charge on vref when it opens.
+XSN vin fast   vout vss  sg13_hv_nmos w=20u l=0.45u ng=2
+XSP vin fast_b vout vdda sg13_hv_pmos w=60u l=0.45u ng=6
 .ends devarc_reffilt

@@ -3,20 +3,21 @@
 //
 //   OFF    all outputs low, gated clock stopped
 //   REG    reg_en, fast_en, boost                           N_REG cycles
-//   CORE   reg_en, fast_en, boost, det_en, kick (first cycle only)
+//   CORE   reg_en, fast_en, det_en, kick and boost (first cycle only)
 //                                                            until ready_a (synchronised);
 //                                                            FAULT after N_TO cycles
 //   SETTLE reg_en, fast_en, det_en                           N_SET cycles: the core supply
-//                                                            falls from its start-up level
-//                                                            (boost) to its running level
+//                                                            settles at its running level
 //   RUN    reg_en, det_en, out_en, ready                     until en low
 //   STOP   det_en low, then reg_en low (out_en, ready already low); N_STOP cycles -> OFF
 //          (with N_STOP = 3 the last STOP cycle has every output low)
-//   FAULT  reg_en, boost, det_en, fault (output gated)       until en low -> STOP
+//   FAULT  reg_en, det_en, fault (output gated)              until en low -> STOP
 //
 // boost raises the replica's current (and so vcore and the core's quiescent current) for the
-// start-up margin; it falls on entering SETTLE so that vcore and the amplitude reach their
-// running values before the output is ungated (wakeup_amplitude).
+// start-up margin while the kick starts the core; it falls with the kick, so that the replica,
+// vcore and the amplitude have the rest of CORE and SETTLE (4 cycles or more, about 4 time
+// constants of the replica's node) to reach their running values before the output is
+// ungated (wakeup_amplitude) and the reference filter closes (supply_tracking).
 //
 // DR-8: a synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once. out_en
 // and ready are registered from (next state is RUN) & en_s1, i.e. from the value that en_s takes
@@ -41,7 +42,7 @@
 //   - rst_n also blocks the gate, so the clock is stopped while reset is held.
 // In OFF with the clock stopped no flop and no gate behind the pin gate toggles.
 module devarc_seq #(
-  parameter int N_REG  = 5,   // REG cycles: regulator start at the worst corner with margin
+  parameter int N_REG  = 8,   // REG cycles: the regulator settles in 214 ns at slow (startup)
   parameter int N_TO   = 16,  // CORE cycles before FAULT
   parameter int N_SET  = 2,   // SETTLE cycles after ready_a: vcore settles after boost falls
   parameter int N_STOP = 3    // STOP cycles (>= 2): det_en, then reg_en fall one cycle apart
@@ -160,7 +161,7 @@ module devarc_seq #(
     reg_en_d  = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN)
               | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d == '0));
     fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
-    boost_d   = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_FAULT);
+    boost_d   = (st_d == S_REG) | kick_d;   // REG and the kick cycle: within fast_en
     kick_d    = (st_d == S_CORE) & (st != S_CORE);
     det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT);
     run_d     = (st_d == S_RUN) & en_s1;   // DR-8: only with the en_s of the same edge

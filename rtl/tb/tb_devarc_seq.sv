@@ -15,7 +15,7 @@
 // ready only while en_s is high, and an edge that sees en_s low leaves every state for STOP.
 module tb_devarc_seq;
   localparam real TCK = 31.25;           // clk32, 32 MHz
-  localparam int  N_REG = 5, N_TO = 16, N_SET = 1;
+  localparam int  N_REG = 8, N_TO = 16, N_SET = 2;
 
   logic clk32 = 1'b0, rst_n = 1'b1, en = 1'b0, ready_a = 1'b0;
   logic reg_en, fast_en, boost, kick, det_en, out_en, ready, fault;
@@ -234,7 +234,7 @@ module tb_devarc_seq;
     wait (det_en === 1'b1);
     edges_until(O_FAULT, 1'b1, n);
     check(n == N_TO, $sformatf("CORE to FAULT %0d cycles", n));
-    check(reg_en && det_en && boost && !fast_en && !out_en && !kick, "FAULT outputs");
+    check(reg_en && det_en && !boost && !fast_en && !out_en && !kick, "FAULT outputs");
     ready_a = 1'b1;                    // a late ready_a does not leave FAULT
     #(10 * TCK);
     check(fault === 1'b1 && out_en === 1'b0, "FAULT left on a late ready_a");
