@@ -5,8 +5,12 @@ pnoise: phase-noise estimate of the Devarc macro at one band code (ESTIMATE: imp
 *   tank voltages.
 * Runs 2 and 3: ibias +10 % (which moves vcore through the replica) and vtune +20 mV;
 *   Kpush = df/dvcore and Kvco = df/dvtune against run 1.
-* Run 4: 32 charge packets of 20 fC (1 % of qmax, about 2 pC) into tankp, 4.03 periods
-*   apart, so that they fall at phases spread over the cycle; written to pn_tran.txt.
+* Run 4: 32 charge packets of 100 fC (5 % of qmax, about 2 pC) into tankp, 4.03 periods
+*   apart, so that they fall at phases spread over the cycle; written to pn_tran.txt;
+*   and the same run with packets of 1e-6 of that (the same time breakpoints), written
+*   to pn_tran_ref.txt, against which the crossings are compared. At 1 % the phase
+*   steps (about 0.01 rad) were no larger than the difference that the integration
+*   error alone makes between the two runs.
 * Frozen points: RFP/RFN close (1 mohm) and VFP/VFN hold the tank nodes at run 1's
 *   voltages at each of the 32 phases; .noise of the current into tankp (read by HFP)
 *   at f0 and at 1 MHz, and of vcore and vtune at 1 MHz at 8 of the phases.
@@ -22,18 +26,24 @@ RFP tankp fpv 1e12
 VFN fnv 0 dc 0
 RFN tankn fnv 1e12
 HFP hp 0 VFP 1
+* .noise needs an input source with an AC value; this one drives nothing but 1 kohm
+VNI nni 0 dc 0 ac 1
+RNI nni 0 1k
 .option method=trap reltol=1e-4
-.save v(tankp) v(tankn) v(xdut.vcore)
 .control
 set num_threads=1
-let const.dq = 20e-15
-let const.n_inj = 32
-let const.n_phase = 32
-let const.n_supply = 8
-let const.n_nodes = 2
-let const.df = 1e6
-let const.vfp = vector(32)
-let const.vfn = vector(32)
+* scalars that outlive each run live in the const plot, made before the first run:
+* par = [t0, f0, vcore (run 1), kpush, kvco, t_ref, f (scratch), vcore (scratch)]
+let par = vector(8)
+let vfp = vector(32)
+let vfn = vector(32)
+let dq = 100e-15
+let n_inj = 32
+let n_phase = 32
+let n_supply = 8
+let n_nodes = 2
+let df = 1e6
+save v(tankp) v(tankn) v(xdut.vcore)
 
 * ---- run 1: unperturbed
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
@@ -44,12 +54,13 @@ let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
 meas tran vca avg v(xdut.vcore) from=8n to=16n
-let const.t0 = (tb-ta)/16
-let const.f0 = 1/const.t0
-let const.vc1 = vca
-let const.ta = ta
+let t0x = (tb-ta)/16
+let const.par[0] = t0x
+let const.par[1] = 1/t0x
+let const.par[2] = vca
+let const.par[5] = ta
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let tk = ta + $k*const.t0/32
+  let tk = ta + $k*t0x/32
   meas tran xp find v(tankp) at=$&tk
   meas tran xn find v(tankn) at=$&tk
   let const.vfp[$k] = xp
@@ -57,7 +68,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 destroy all
 
-* ---- run 2: supply pushing through ibias +10 %
+* ---- run 2: supply pushing, ibias +10 % (vcore moves through the replica)
 alterparam i_bias = 22u
 reset
 altermod xdut.xc.xvar1:dsubw tlevc=1
@@ -67,8 +78,10 @@ let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
 meas tran vca avg v(xdut.vcore) from=8n to=16n
-let const.kpush_hz_per_v = (16/(tb-ta) - const.f0)/(vca - const.vc1)
+let const.par[6] = 16/(tb-ta)
+let const.par[7] = vca
 destroy all
+let par[3] = (par[6]-par[1])/(par[7]-par[2])
 
 * ---- run 3: tuning gain, vtune +20 mV
 alterparam i_bias = 20u
@@ -80,64 +93,75 @@ tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
 meas tran tb when vd=0 rise=17 from=8n
-let const.kvco_hz_per_v = (16/(tb-ta) - const.f0)/0.02
+let const.par[6] = 16/(tb-ta)
 destroy all
+let par[4] = (par[6]-par[1])/0.02
 
-* ---- run 4: charge packets
-setplot const
+* ---- run 4: charge packets into tankp, and the reference run with vanishing ones
+let t0 = par[0]
 let t_inj0 = 12e-9
 let t_space = 4.03125*t0
-let iamp = dq/15e-12
 let tstop = t_inj0 + n_inj*t_space + 3*t0
 alterparam dvt = 0
-alterparam iinj = $&iamp
 alterparam tinj0 = $&t_inj0
 alterparam tspace = $&t_space
-reset
-altermod xdut.xc.xvar1:dsubw tlevc=1
-altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 5p $&tstop 0 5p
-let vd = v(tankp)-v(tankn)
-wrdata pn_tran.txt vd
-destroy all
+foreach run 0 1
+  if $run = 0
+    let iamp = dq/15e-12*1e-6
+  else
+    let iamp = dq/15e-12
+  end
+  alterparam iinj = $&iamp
+  reset
+  altermod xdut.xc.xvar1:dsubw tlevc=1
+  altermod xdut.xc.xvar2:dsubw tlevc=1
+  tran 5p $&tstop 0 5p
+  let vd = v(tankp)-v(tankn)
+  if $run = 0
+    wrdata pn_tran_ref.txt vd
+  else
+    wrdata pn_tran.txt vd
+  end
+  destroy all
+end
 
 * ---- frozen points: .noise with the tank nodes held (injection source back at 0)
 alterparam iinj = 0
 reset
+* every noise contribution is wanted now
+delete all
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
 alter rfp = 1e-3
 alter rfn = 1e-3
+let f0n = par[1]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let vv = const.vfp[$k]
+  let vv = vfp[$k]
   alter vfp dc = $&vv
-  let vv = const.vfn[$k]
+  let vv = vfn[$k]
   alter vfn dc = $&vv
-  noise v(hp) vvt lin 1 $&const.f0 $&const.f0 1
-  setplot previous
+  noise v(hp) vni lin 1 $&f0n $&f0n 1
   print all > pn_nz_{$k}_p_w.txt
   destroy all
-  noise v(hp) vvt lin 1 1e6 1e6 1
-  setplot previous
+  noise v(hp) vni lin 1 1e6 1e6 1
   print all > pn_nz_{$k}_p_f.txt
   destroy all
 end
 foreach j 0 1 2 3 4 5 6 7
-  let vv = const.vfp[4*$j]
+  let vv = vfp[4*$j]
   alter vfp dc = $&vv
-  let vv = const.vfn[4*$j]
+  let vv = vfn[4*$j]
   alter vfn dc = $&vv
-  noise v(xdut.vcore) vvt lin 1 1e6 1e6 1
-  setplot previous
+  noise v(xdut.vcore) vni lin 1 1e6 1e6 1
   print onoise_spectrum > pn_nz_s{$j}_vcore_f.txt
   destroy all
-  noise v(vtune) vvt lin 1 1e6 1e6 1
-  setplot previous
+  noise v(vtune) vni lin 1 1e6 1e6 1
   print onoise_spectrum > pn_nz_s{$j}_vtune_f.txt
   destroy all
 end
-setplot const
+let kpush_hz_per_v = par[3]
+let kvco_hz_per_v = par[4]
 print t_inj0 t_space n_inj dq n_phase df t0 kpush_hz_per_v kvco_hz_per_v n_nodes n_supply > pn_meta.txt
-let f0_ghz = f0/1e9
+let f0_ghz = par[1]/1e9
 echo "f0_ghz = $&f0_ghz"
 .endc

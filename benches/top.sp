@@ -10,15 +10,16 @@ top: the Devarc macro woken by its sequencer (Icarus in d_cosim) at code 4, mid 
 *   t_on_ns          en (vdd/2) to out_en at the buffers (vdd/2): enable to ungated output
 *   amp_err_pct      |A(ungating) - A(final)| / A(final): A is tankp - tankn peak-to-peak
 *                    over 2 ns after ungating, against the last 10 ns
-*   f_out_ghz        frequency at outp, 20 rising edges in the last 10 ns
+*   f_out_ghz        frequency at outp, 20 rising edges in the last 10 ns (of 600 ns)
 *   out_swing_pct    the smaller of outp's and outn's peak-to-peak in the last 10 ns, % of vdd
 *   p_total_mw       vdda and vdd power of the macro averaged over the last 20 ns (RUN);
 *                    the sequencer runs in Icarus and draws nothing here (its gate-level
 *                    idle current is in pdown)
 *   i_vdda_osc_ma    vdda current in RUN: the oscillating core plus about 0.1 mA of bias,
 *                    replica and amplifier (DR-3)
-*   t_start_ns       the kick (vdd/2 at the core) to tankp - tankn first above 90 % of its
-*                    final peak (DR-7)
+*   t_start_ns       the kick (vdd/2 at the core) to the start of the first 1 ns window
+*                    from which on tankp - tankn oscillates (two rising zero crossings
+*                    a window) at 90 % of its final peak-to-peak or more (DR-7)
 *   t_ready_ns       en to ready
 .include $ROOT/ip/wire_loads.sp
 .include $ROOT/ip/devarc_reg.sp
@@ -66,12 +67,12 @@ set num_threads=1
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 5p 700n 0 20p
+tran 5p 600n 0 5p
 let vdd = v(vdd)[0]
 let vdda = v(vdda)[0]
 let vh = vdd/2
 let vd = v(tankp)-v(tankn)
-let tend = 700e-9
+let tend = 600e-9
 meas tran t_en when v(en)=$&vh rise=1
 meas tran t_oe when v(xdut.out_en)=$&vh rise=1
 meas tran t_rdy when v(ready)=$&vh rise=1
@@ -88,8 +89,27 @@ meas tran ta when v(outp)=$&vh rise=1 from=$&tf1
 meas tran tb when v(outp)=$&vh rise=21 from=$&tf1
 meas tran ia avg i(VVDDA) from=$&tf2 to=$&tend
 meas tran id avg i(VVDD) from=$&tf2 to=$&tend
-let a90 = 0.45*a_f
-meas tran t_sw when vd=$&a90 rise=1 from=$&t_k
+* start: the first 1 ns window after the kick from which on every window holds two
+* rising zero crossings of tankp - tankn (it oscillates, rather than being pulled by the
+* kick) and a peak-to-peak of 90 % of the final one or more (40 windows)
+let a90 = 0.9*a_f
+let t_sw = -1
+let k = 0
+while k lt 40
+  let w1 = t_k + k*1e-9
+  let w2 = w1 + 1e-9
+  let tz = -1
+  meas tran tz when vd=0 rise=2 from=$&w1 to=$&w2
+  meas tran wpp pp vd from=$&w1 to=$&w2
+  if (wpp lt a90) or (tz lt 0)
+    let t_sw = -1
+  else
+    if t_sw lt 0
+      let t_sw = w1
+    end
+  end
+  let k = k + 1
+end
 let t_on_ns = (t_oe - t_en)*1e9
 let amp_err_pct = abs(a_u - a_f)/a_f*100
 let f_out_ghz = 20/(tb-ta)/1e9

@@ -26,7 +26,7 @@ foreach k 0 1 2 3 4 5 6 7
 *   kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
     altermod xdut.xc.xvar1:dsubw tlevc=1
     altermod xdut.xc.xvar2:dsubw tlevc=1
-    tran 5p 20n
+    tran 5p 22n
     let vd = v(tankp)-v(tankn)
     meas tran ta when vd=0 rise=1 from=11n
     meas tran tb when vd=0 rise=21 from=11n

@@ -35,8 +35,12 @@ def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
     t_end = t_inj[-1] + 5 * t0
     phase = 0.0
     k = 0
+    n = int(t_end / dt)
+    with open(os.path.join(d, "pn_tran_ref.txt"), "w") as fh:
+        for i in range(n):
+            t = i * dt
+            fh.write(f"{t:.9e} {V0 * math.sin(2 * math.pi * F0 * t):.9e}\n")
     with open(os.path.join(d, "pn_tran.txt"), "w") as fh:
-        n = int(t_end / dt)
         for i in range(n):
             t = i * dt
             while k < n_inj and t >= t_inj[k]:
@@ -88,8 +92,9 @@ class KnownAnswer(unittest.TestCase):
             write_case(d)
             meta = pnoise.read_meta(os.path.join(d, "pn_meta.txt"))
             t, v = pnoise.read_wrdata(os.path.join(d, "pn_tran.txt"))
+            tr, vr = pnoise.read_wrdata(os.path.join(d, "pn_tran_ref.txt"))
             t_inj = [meta["t_inj0"] + j * meta["t_space"] for j in range(meta["n_inj"])]
-            steps = pnoise.extract_isf(t, v, t_inj, meta["t0"])
+            steps = pnoise.extract_isf(t, v, tr, vr, t_inj, meta["t0"])
         for x, dphi in steps:
             gamma = dphi * C * V0 / DQ
             self.assertAlmostEqual(gamma, math.cos(x), delta=0.05, msg=f"x = {x:.3f}")
@@ -159,9 +164,10 @@ class BadInput(unittest.TestCase):
     def test_not_oscillating_fails(self):
         with tempfile.TemporaryDirectory() as d:
             write_case(d)
-            with open(os.path.join(d, "pn_tran.txt"), "w") as fh:
-                for i in range(500):
-                    fh.write(f"{i * 1e-12:.6e} 1e-3\n")
+            for name in ("pn_tran.txt", "pn_tran_ref.txt"):
+                with open(os.path.join(d, name), "w") as fh:
+                    for i in range(500):
+                        fh.write(f"{i * 1e-12:.6e} 1e-3\n")
             with self.assertRaises(pnoise.PnoiseError):
                 pnoise.run(d, [r"xtank"])
 

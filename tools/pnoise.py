@@ -7,9 +7,10 @@ devices are silent in transient, so the figure is an ESTIMATE built from two par
 that the pnoise bench writes into its run folder:
 
   1. One transient in which charge packets dq are injected into one tank node at
-     phases x_j spread over the cycle, a few cycles apart. The shift of the zero
-     crossings of the differential tank voltage after each packet gives the phase
-     step dphi_j, and the ISF Gamma(x_j) = dphi_j * qmax / dq.
+     phases x_j spread over the cycle, a few cycles apart, and the same transient
+     without them. The shift of the zero crossings of the differential tank voltage
+     after each packet, against the run without packets, gives the phase step dphi_j,
+     and the ISF Gamma(x_j) = dphi_j * qmax / dq.
   2. At N phases x_i of one unperturbed cycle the circuit is frozen (tank nodes held
      at their transient voltages) and .noise gives the current-noise density S_k(x_i)
      that the core's own devices drive into each tank node k, at f0 (white) and at the
@@ -18,7 +19,13 @@ that the pnoise bench writes into its run folder:
 With Gamma / qmax = dphi / dq, qmax cancels:
 
   L_white   = sum_k mean_x[ (dphi_k/dq)^2 * S_k(x, f0) ]          / (2 (2 pi df)^2)
-  L_flicker = sum_k mean_x[ (dphi_k/dq) * sqrt(S_k(x,df)-S_k(x,f0)) ]^2 / (2 (2 pi df)^2)
+
+where dphi/dq is the ISF over qmax, fitted over the cycle with a Fourier series to the
+third harmonic (fourier_fit), and
+  L_flicker = sum_k mean_x[ (dphi_k/dq) * sqrt(Sf_k(x)) ]^2 / (2 (2 pi df)^2)
+
+where Sf_k(x) sums, over the devices that can make flicker noise, each device's density
+at df less its density at f0.
 
 The supply and tuning paths are added once each as narrow-band FM:
 
@@ -32,14 +39,17 @@ Inputs (in DIR):
   pn_meta.txt    'name = value' lines: t_inj0, t_space, n_inj, dq, n_phase, df,
                  kpush_hz_per_v, kvco_hz_per_v, n_nodes (1: tankp alone; 2: tankp and,
                  by symmetry, tankn), n_supply, and the period t0
-  pn_tran.txt    ngspice wrdata: time and the differential tank voltage vd
+  pn_tran.txt    ngspice wrdata: time and the differential tank voltage vd, with packets
+  pn_tran_ref.txt  the same run without the packets
   pn_nz_<i>_p_<w|f>.txt   'print all' of the noise plot at phase i (2 pi i / n_phase
                  after a rising zero crossing of vd), current into tankp, at f0 (w)
                  or at df (f)
   pn_nz_s<j>_<vcore|vtune>_f.txt   noise of the core supply and of the tuning node at
                  df, at n_supply phases spread over the cycle
-Usage: pnoise.py DIR --include REGEX [--include REGEX ...]
-  REGEX selects the noise contributions (onoise_<device>) that count as the core's.
+Usage: pnoise.py DIR --include REGEX [...] [--flicker-include REGEX ...]
+  --include selects the noise contributions (onoise_<device>) that count as the core's
+  (white term); --flicker-include the devices whose excess density at df counts as
+  flicker (default: the same).
 Every figure is printed as 'name = value'. Any missing, short or garbled input is
 an error (exit status 1): no figure is printed then.
 """
@@ -121,14 +131,52 @@ def read_wrdata(path):
     return t, v
 
 
-def rising_crossings(t, v):
-    """Times of the rising zero crossings, by linear interpolation."""
+def _cubic_root(ts, vs):
+    """Zero of the cubic through four points (ts ascending, a sign change between the
+    middle two), by bisection on that interval."""
+    def f(x):
+        tot = 0.0
+        for i in range(4):
+            w = vs[i]
+            for j in range(4):
+                if j != i:
+                    w *= (x - ts[j]) / (ts[i] - ts[j])
+            tot += w
+        return tot
+    lo, hi = ts[1], ts[2]
+    flo = f(lo)
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        fm = f(mid)
+        if (fm < 0.0) == (flo < 0.0):
+            lo, flo = mid, fm
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def zero_crossings(t, v):
+    """Times of the zero crossings and their directions (+1 rising, -1 falling).
+
+    Each crossing is the zero of the cubic through the two samples around it and their
+    outer neighbours: against linear interpolation this cuts the error that depends on
+    where the time steps fall, which would otherwise swamp a phase step of 0.01 rad.
+    """
     out = []
     for i in range(1, len(t)):
-        if v[i - 1] < 0.0 <= v[i]:
-            dv = v[i] - v[i - 1]
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-v[i - 1]) / dv)
+        a, b = v[i - 1], v[i]
+        if (a < 0.0 <= b) or (a >= 0.0 > b):
+            if 2 <= i <= len(t) - 2:
+                c = _cubic_root(t[i - 2:i + 2], v[i - 2:i + 2])
+            else:
+                c = t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a)
+            out.append((c, 1 if b >= 0.0 else -1))
     return out
+
+
+def rising_crossings(t, v):
+    """Times of the rising zero crossings."""
+    return [c for c, d in zero_crossings(t, v) if d > 0]
 
 
 def _line_fit(idx, times):
@@ -142,86 +190,126 @@ def _line_fit(idx, times):
     return slope, mt - slope * mi
 
 
-def extract_isf(t, v, t_inj, t0, settle_cycles=1.5, fit_cycles=3, guard=0.15):
+def extract_isf(t, v, t_ref, v_ref, t_inj, t0, settle_cycles=1.5, guard=0.15):
     """Phase step per injection: returns [(x_j, dphi_j)], x from the rising crossing.
 
-    Before each injection the crossings of the last `fit_cycles` cycles are fitted with
-    a line (crossing index -> time); after it, those from `settle_cycles` on up to the
-    next injection. Crossings within `guard` cycles of an injection are left out of
-    both fits, since the packet itself (a pulse of finite width, or the sample that
-    straddles it) moves them. Both lines are evaluated at the first crossing after the injection;
-    their difference dt gives dphi = -2 pi dt / t0 (earlier crossings: phase advance).
+    The run with the packets (t, v) is compared crossing by crossing with the same run
+    without them (t_ref, v_ref), which follows the same trajectory up to the first
+    packet: the delay d_k = t_k - t_ref_k of every zero crossing (rising and falling)
+    holds the phase that the packets so far have moved. For packet j, d is averaged over
+    the crossings from `settle_cycles` after it up to the next packet, and over those of
+    the same window of the packet before (the crossings before j); crossings within
+    `guard` cycles of a packet are left out. dphi_j = -2 pi (d_after - d_before) / t0
+    (earlier crossings: phase advance). Comparing against the unperturbed run cancels the
+    oscillation's own slow drift (supply, amplitude) and most of the integration error.
     """
-    cr = rising_crossings(t, v)
-    if len(cr) < 10:
-        raise PnoiseError(f"only {len(cr)} rising crossings: the circuit does not oscillate")
+    zc = zero_crossings(t, v)
+    zr = zero_crossings(t_ref, v_ref)
+    rising = [c for c, d in zc if d > 0]     # phases are those of the perturbed run
+    if len(rising) < 10:
+        raise PnoiseError(f"only {len(rising)} rising crossings: the circuit does not oscillate")
+    n = min(len(zc), len(zr))
+    if abs(len(zc) - len(zr)) > 2:
+        raise PnoiseError(f"{len(zc)} crossings with the packets against {len(zr)} without")
+    for k in range(n):
+        if zc[k][1] != zr[k][1]:
+            raise PnoiseError(f"crossing {k}: directions differ between the two runs")
+    delay = [(zr[k][0], zc[k][0] - zr[k][0]) for k in range(n)]
+
+    def window(lo, hi):
+        vals = [d for c, d in delay if lo < c < hi]
+        if len(vals) < 2:
+            raise PnoiseError(f"too few crossings between {lo:.4e} and {hi:.4e} s")
+        return sum(vals) / len(vals)
+
     res = []
+    edges = list(t_inj) + [delay[n - 1][0] + 1e-15]
+    prev = t_inj[0] - (edges[1] - edges[0])
     for j, tj in enumerate(t_inj):
-        t_next = t_inj[j + 1] if j + 1 < len(t_inj) else cr[-1] + 1e-15
-        before = [(i, c) for i, c in enumerate(cr)
-                  if tj - (fit_cycles + 0.05) * t0 < c < tj - guard * t0]
-        after = [(i, c) for i, c in enumerate(cr)
-                 if tj + settle_cycles * t0 < c < t_next - guard * t0]
-        last = [c for c in cr if c < tj]
-        if len(before) < 2 or len(after) < 2:
-            raise PnoiseError(f"injection {j} at {tj:.4e} s: too few crossings around it")
-        sb, ob = _line_fit(*zip(*before))
-        sa, oa = _line_fit(*zip(*after))
-        i_ref = before[-1][0] + 1
-        dt = (sa * i_ref + oa) - (sb * i_ref + ob)
+        d_before = window(prev + settle_cycles * t0, tj - guard * t0) if j else \
+            window(tj - 3 * t0, tj - guard * t0)
+        d_after = window(tj + settle_cycles * t0, edges[j + 1] - guard * t0)
+        last = [c for c in rising if c < tj]
+        if not last:
+            raise PnoiseError(f"injection {j} at {tj:.4e} s: no crossing before it")
         x = 2 * math.pi * ((tj - last[-1]) / t0 % 1.0)
-        res.append((x, -2 * math.pi * dt / t0))
+        res.append((x, -2 * math.pi * (d_after - d_before) / t0))
+        prev = tj
     return res
 
 
-def periodic_interp(points, x):
-    """Linear interpolation over one period of [(x, y)] with x in [0, 2 pi)."""
-    pts = sorted(points)
-    xs = [p[0] for p in pts]
-    ys = [p[1] for p in pts]
-    two_pi = 2 * math.pi
-    x = x % two_pi
-    for k in range(len(xs)):
-        x0, y0 = xs[k - 1] - (two_pi if k == 0 else 0.0), ys[k - 1]
-        x1, y1 = xs[k], ys[k]
-        if x0 <= x <= x1:
-            return y0 + (y1 - y0) * (x - x0) / (x1 - x0) if x1 > x0 else y1
-    x0, y0 = xs[-1], ys[-1]
-    x1, y1 = xs[0] + two_pi, ys[0]
-    return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+def fourier_fit(points, order=3):
+    """Least-squares fit of c0 + sum_n (a_n cos nx + b_n sin nx), n = 1..order, to
+    [(x, y)]; returns the fitted function. An oscillator's ISF is smooth over the cycle,
+    and the fit keeps the measurement noise of single points (integration error of the
+    two transients) from entering the estimate as ISF power."""
+    m = 2 * order + 1
+    if len(points) < m + 2:
+        raise PnoiseError(f"{len(points)} ISF points for a fit of order {order}")
+
+    def basis(x):
+        row = [1.0]
+        for n in range(1, order + 1):
+            row += [math.cos(n * x), math.sin(n * x)]
+        return row
+
+    # normal equations, solved by Gaussian elimination with partial pivoting
+    ata = [[0.0] * m for _ in range(m)]
+    aty = [0.0] * m
+    for x, y in points:
+        r = basis(x)
+        for i in range(m):
+            aty[i] += r[i] * y
+            for j in range(m):
+                ata[i][j] += r[i] * r[j]
+    for c in range(m):
+        piv = max(range(c, m), key=lambda r: abs(ata[r][c]))
+        if abs(ata[piv][c]) < 1e-12 * max(1.0, abs(ata[c][c])):
+            raise PnoiseError("ISF points do not span the cycle")
+        ata[c], ata[piv] = ata[piv], ata[c]
+        aty[c], aty[piv] = aty[piv], aty[c]
+        for r in range(c + 1, m):
+            f = ata[r][c] / ata[c][c]
+            for k in range(c, m):
+                ata[r][k] -= f * ata[c][k]
+            aty[r] -= f * aty[c]
+    coef = [0.0] * m
+    for r in range(m - 1, -1, -1):
+        coef[r] = (aty[r] - sum(ata[r][k] * coef[k] for k in range(r + 1, m))) / ata[r][r]
+    return lambda x: sum(c * b for c, b in zip(coef, basis(x)))
 
 
 def read_noise(path, include):
-    """Sum of squares of the onoise_<device> densities whose name matches a pattern.
+    """Noise densities squared of the devices whose name matches a pattern: {device: S}.
 
-    Sub-entries (suffix _thermal, _1overf, _shot, ...) are left out, since the device
-    entry holds their sum. Returns the density squared (A^2/Hz for a 1 ohm readout).
+    ngspice prints a device's total and its parts (name_thermal, name_flicker, name_rgate,
+    ...); a part is any entry whose name is another entry's name plus '_...', and is left
+    out, since the total holds it. S is in A^2/Hz for a 1 ohm readout.
     """
     if not os.path.isfile(path):
         raise PnoiseError(f"missing {path}")
-    total, seen, found_any = 0.0, 0, False
-    pats = [re.compile(p) for p in include]
+    entries, found_spectrum = {}, False
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
             if "=" not in line:
                 continue
             name, val = (s.strip() for s in line.split("=", 1))
-            if not name.startswith("onoise_") or name == "onoise_spectrum":
-                if name == "onoise_spectrum":
-                    found_any = True
-                continue
-            dev = name[len("onoise_"):]
-            if re.search(r"_(thermal|1overf|shot|flicker|corl|rg|rs|rd|id|ig|igs|igd|igb|ign|sid|sig|fn)$", dev):
-                continue
-            value = _num(val.split()[0], f"{path}:{n}")
-            if any(p.search(dev) for p in pats):
-                total += value * value
-                seen += 1
-    if not found_any:
+            if name == "onoise_spectrum":
+                found_spectrum = True
+            elif name.startswith("onoise_"):
+                entries[name[len("onoise_"):]] = _num(val.split()[0], f"{path}:{n}")
+    if not found_spectrum:
         raise PnoiseError(f"{path}: no onoise_spectrum: not a noise plot")
-    if seen == 0:
+
+    def is_part(dev):
+        return any(dev[:i] in entries for i, c in enumerate(dev) if c == "_" and i > 0)
+
+    pats = [re.compile(p) for p in include]
+    out = {dev: v * v for dev, v in entries.items()
+           if not is_part(dev) and any(p.search(dev) for p in pats)}
+    if not out:
         raise PnoiseError(f"{path}: no contribution matches {include}")
-    return total
+    return out
 
 
 def read_spectrum(path):
@@ -246,9 +334,10 @@ def estimate(meta, isf_p, s_white, s_flick, v_core, v_tune):
     dw = 2 * math.pi * meta["df"]
     white = flick = 0.0
     terms = {}
+    isf = fourier_fit(isf_p)
     for k in meta["nodes"]:
         shift = 0.0 if k == "p" else math.pi
-        g = [periodic_interp(isf_p, 2 * math.pi * i / n + shift) for i in range(n)]
+        g = [isf(2 * math.pi * i / n + shift) for i in range(n)]
         w = sum(gi * gi * s for gi, s in zip(g, s_white[k])) / n
         f = (sum(gi * math.sqrt(max(s, 0.0)) for gi, s in zip(g, s_flick[k])) / n) ** 2
         white += w
@@ -267,18 +356,25 @@ def estimate(meta, isf_p, s_white, s_flick, v_core, v_tune):
     return terms
 
 
-def run(dirname, include):
+def run(dirname, include, flicker_include=None):
     meta = read_meta(os.path.join(dirname, "pn_meta.txt"))
     t, v = read_wrdata(os.path.join(dirname, "pn_tran.txt"))
+    tr, vr = read_wrdata(os.path.join(dirname, "pn_tran_ref.txt"))
     t_inj = [meta["t_inj0"] + j * meta["t_space"] for j in range(meta["n_inj"])]
-    steps = extract_isf(t, v, t_inj, meta["t0"])
+    steps = extract_isf(t, v, tr, vr, t_inj, meta["t0"])
     isf_p = [(x, d / meta["dq"]) for x, d in steps]
+    fpats = [re.compile(p) for p in (flicker_include or include)]
     sw_p, sf_p = [], []
     for i in range(meta["n_phase"]):
         sw = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_w.txt"), include)
         sf = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_f.txt"), include)
-        sw_p.append(sw)
-        sf_p.append(sf - sw)
+        sw_p.append(sum(sw.values()))
+        # flicker: each selected device's excess density at df over that at f0; the
+        # rest (resistors, the inductor) is white, and its density at df differs from
+        # that at f0 only through the frozen circuit's impedances, not as noise that
+        # reaches the tank
+        sf_p.append(sum(max(sf[d] - sw.get(d, 0.0), 0.0) for d in sf
+                        if any(p.search(d) for p in fpats)))
     # tankn: tankp's noise half a cycle later (symmetric core)
     half = meta["n_phase"] // 2
     s_white = {"p": sw_p, "n": sw_p[half:] + sw_p[:half]}
@@ -288,9 +384,12 @@ def run(dirname, include):
     v_core = math.sqrt(sum(x * x for x in vc) / len(vc))
     v_tune = math.sqrt(sum(x * x for x in vt) / len(vt))
     terms = estimate(meta, isf_p, s_white, s_flick, v_core, v_tune)
-    g = [d for _, d in isf_p]
-    terms["isf_points"] = len(g)
-    terms["gamma_rms_rel"] = math.sqrt(sum(x * x for x in g) / len(g)) / max(abs(x) for x in g)
+    fit = fourier_fit(isf_p)
+    resid = [d - fit(x) for x, d in isf_p]
+    g = [fit(2 * math.pi * i / 64) for i in range(64)]
+    terms["isf_points"] = len(isf_p)
+    terms["isf_fit_rms_per_c"] = math.sqrt(sum(x * x for x in g) / len(g))
+    terms["isf_resid_rms_per_c"] = math.sqrt(sum(r * r for r in resid) / len(resid))
     terms["vcore_noise_nv"] = v_core * 1e9
     terms["vtune_noise_nv"] = v_tune * 1e9
     terms["kpush_mhz_per_v"] = meta["kpush_hz_per_v"] / 1e6
@@ -300,12 +399,14 @@ def run(dirname, include):
 
 def main(argv):
     args = argv[1:]
-    include = []
+    include, flicker = [], []
     dirname = None
     while args:
         a = args.pop(0)
         if a == "--include" and args:
             include.append(args.pop(0))
+        elif a == "--flicker-include" and args:
+            flicker.append(args.pop(0))
         elif dirname is None and not a.startswith("-"):
             dirname = a
         else:
@@ -315,7 +416,7 @@ def main(argv):
         print("usage: pnoise.py DIR --include REGEX [...]", file=sys.stderr)
         return 2
     try:
-        terms = run(dirname, include)
+        terms = run(dirname, include, flicker or None)
     except PnoiseError as exc:
         print(f"pnoise: error: {exc}", file=sys.stderr)
         return 1
