@@ -161,8 +161,8 @@ module devarc_seq #(
     reg_en_d  = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN)
               | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d == '0));
     fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
-    boost_d   = (st_d == S_REG) | kick_d;   // REG and the kick cycle: within fast_en
     kick_d    = (st_d == S_CORE) & (st != S_CORE);
+    boost_d   = (st_d == S_REG) | kick_d;   // REG and the kick cycle: within fast_en
     det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT);
     run_d     = (st_d == S_RUN) & en_s1;   // DR-8: only with the en_s of the same edge
     fault_d   = (st_d == S_FAULT);

@@ -154,9 +154,10 @@ module tb_devarc_seq;
       check(fast_en === 1'b1 && boost === 1'b1 && outs[4:0] == 0, "REG outputs");
       edges_until(O_DET, 1'b1, n_reg);
       check(n_reg == N_REG, $sformatf("REG lasted %0d cycles", n_reg));
-      check(kick === 1'b1 && fast_en === 1'b1, "kick not raised on CORE entry");
+      check(kick === 1'b1 && fast_en === 1'b1 && boost === 1'b1, "kick or boost not high on CORE entry");
       edges_until(O_KICK, 1'b0, n);
       check(n == 1, $sformatf("kick lasted %0d cycles", n));
+      check(boost === 1'b0, "boost did not fall with the kick");
       fork
         begin #150 ready_a = 1'b1; end
         edges_until(O_OUT, 1'b1, n_core);

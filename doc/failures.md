@@ -24,6 +24,20 @@ bench at the named corner unless said otherwise.
   margin and a running one at a quarter of it (SETTLE and RUN), which sets vcore near
   0.86 V at typical (2.3-2.4 mA oscillating); the sequencer has a boost output and two
   SETTLE cycles for vcore to fall before ungating.
+- **At code 7 the core did not start from a kick in the running state (typical, 5 uA
+  replica current).** Cause: with the running quiescent current (0.48 mA) the small-signal
+  margin at code 7 is about 0.95: the voltage-limited oscillation holds there once
+  started, but a kick from rest decays. Fix: the running replica current raised to 6.5 uA
+  (0.62 mA, margin about 1.1-1.2 at code 7), still inside the power budget (5.44 mW at
+  typical in top); the sequencer's boost covers the start-up margin row.
+- **vcore 23 mV above the replica when the reference filter closed (mc_osc).** Cause:
+  after boost falls, the replica node (6 pF of filter capacitor while bypassed) needs
+  about 100 ns to reach its running level; with boost falling at SETTLE and fast_en two
+  cycles later, the filter froze vref on the way down. Fix: boost falls with the kick, so
+  that the rest of CORE and SETTLE (4 cycles or more) pass before fast_en falls: 5.9 mV.
+- **boost fell at the start of the kick instead of its end (d_cosim check).** Cause: in
+  the sequencer's always_comb, boost_d read kick_d before kick_d was assigned, so it used
+  the stale value. Fix: kick_d first; the Icarus bench now checks boost through the kick.
 - **Every transient with the varactor aborts at 85 C ('timestep too small ... dsubw'),
   and .ac gives NaN above about 50 C.** Cause: the kit's sg13_hv_svaricap substrate
   diode model (dsubw) has vj = 0.1 V and no tlevc; ngspice's default temperature law takes
@@ -33,6 +47,30 @@ bench at the named corner unless said otherwise.
   bench that holds the core applies the same one-parameter fix at run time,
   `altermod <path>:dsubw tlevc=1` for both varactor instances, after every reset; the
   MOS varactor itself and every other model stay as the kit gives them.
+
+## Benches
+- **Whole-macro oscillation points took 34 s for 25 ns.** Cause: a 2 ps print step also
+  bounds ngspice's internal step; the matrix load of about 200 PSP devices dominates.
+  Fix: trapezoidal integration at 5 ps (frequency within 0.05 % of a 2 ps gear run,
+  against 0.15 % for gear at 5 ps): 14 s.
+- **Comparisons in ngspice's let lines were taken as output redirection ('>').** Fix: the
+  operators gt, lt, ge, le.
+- **Phase-noise estimate first -100 dBc/Hz, then -104.** Causes: (1) the core never
+  started in the pnoise run (see the core entry above); (2) the inductor's resistance,
+  held between two forced tank nodes, drives a large current at 1 MHz that no real tank
+  sees, which counted as flicker; (3) at 1 % of qmax the phase steps (0.01 rad) were no
+  larger than the difference that integration error alone makes between two runs. Fixes:
+  the flicker term counts only the core's devices, each one's excess over its density at
+  f0; packets of 5 % of qmax; the crossings are compared with the same run without
+  packets; crossings found from a cubic through four samples; the ISF fitted with a
+  Fourier series to the third harmonic. The fit's residual is still about as large as the
+  fit (printed as isf_resid_rms_per_c): the estimate is pessimistic by an unknown amount.
+- **pdown did not finish in 15 minutes.** Cause: the full wake-up inside the 5.4 us run
+  (the core oscillating for about 900 ns with the gate-level sequencer as transistors).
+  Fix: the full run and the current after it moved to a bench of their own, pdown_run.
+- **.noise failed at the frozen points ('ac input not found', then no data).** Causes: the
+  input source had no AC value; a .save line limited the noise plot. Fixes: a dedicated
+  input source with ac 1; save in the control block for the transients only.
 
 ## Sequencer
 - **Icarus has no `ref` task ports.** Fix: the bench indexes the output vector.
