@@ -48,10 +48,7 @@ Xbre reg_en re_a vdd 0 sg13g2_buf_1
 Vfe fe_s 0 {fast*vdd}
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-* boost follows fast_en here: in the wake-up state (REG, CORE) both are high
-Rbo fe_s bo_a 1k
-Xbbo boost bo_a vdd 0 sg13g2_buf_1
-XR vdda vdd 0 ibias reg_en fast_en boost vcore ib_det ib_comp vsns devarc_reg_k
+XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp vsns devarc_reg_k
 * detector and comparator bias inputs: diode PMOS from vdd
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
@@ -156,6 +153,10 @@ let m3 = mag(tc3)
 let p1 = 180/pi*ph(tc1)
 let p2 = 180/pi*ph(tc2)
 let p3 = 180/pi*ph(tc3)
+* unwrap: each tone's phase within 180 deg of the one below it, so that the
+* interpolation never runs across the +-180 deg cut
+let p2 = p2 + 360*floor((p1 - p2)/360 + 0.5)
+let p3 = p3 + 360*floor((p2 - p3)/360 + 0.5)
 echo "tone1{$sfx}_mag = $&m1"
 echo "tone1{$sfx}_deg = $&p1"
 echo "tone2{$sfx}_mag = $&m2"

@@ -12,7 +12,7 @@ margin: start-up margin (gmn+gmp)Rp/2 of the Devarc core at code 7, vtune low, a
 .include $ROOT/ip/devarc_reg.sp
 .include $ROOT/ip/devarc.sp
 .include $ROOT/benches/devarc_fixture.inc
-.param code=7 vt=0.2 e_fast=1 e_boost=1 e_out=0
+.param code=7 vt=0.2 e_fast=1 e_out=0
 ITEST tankp tankn dc 0 ac 1
 .control
 set num_threads=1

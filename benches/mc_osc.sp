@@ -4,10 +4,10 @@ mc_osc: regulator, replica and core oscillating at the highest capacitance
 * 0.2 V through 10 kohm (the varactor's well is on vtune and its gates on the
 * tank, so the lowest vtune gives the largest gate-to-well voltage and the most
 * capacitance), and its 2 nH inductor. The run follows the wake-up: it starts at the
-* regulated DC point of the start-up state (fast_en and boost high) with the core at
-* rest; a kit buffer kicks it at 1 ns for 2 ns; boost falls at 32 ns (with the kick
-* cycle) and fast_en at 157 ns (RUN, 4 clk32 cycles later, the shortest that the
-* sequencer allows); the figures come from the running state at the end.
+* regulated DC point of the wake-up state (fast_en high) with the core at
+* rest; a kit buffer kicks it at 1 ns for 2 ns; fast_en falls at 157 ns (RUN, 4 clk32
+* cycles after the kick cycle, the shortest that the sequencer allows); the figures come
+* from the running state at the end.
 * Prints, over the last 5 ns:
 *   vcore_err_mv      mean of |vcore - vrep|
 *   osc_pp_mv         peak-to-peak of v(tankp) - v(tankn)
@@ -35,10 +35,7 @@ Xbre reg_en re_a vdd 0 sg13g2_buf_1
 Vfe fe_s 0 PWL(0 {vdd} 157n {vdd} 157.1n 0)
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-Vbo bo_s 0 PWL(0 {vdd} 32n {vdd} 32.1n 0)
-Rbo bo_s bo_a 1k
-Xbbo boost bo_a vdd 0 sg13g2_buf_1
-XR vdda vdd 0 ibias reg_en fast_en boost vcore_r ib_det ib_comp devarc_reg
+XR vdda vdd 0 ibias reg_en fast_en vcore_r ib_det ib_comp devarc_reg
 * ammeter between the regulator and the core (0 V)
 Vim vcore_r vcore 0
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u

@@ -47,13 +47,13 @@ VEN en_s 0 pwl(0 0 2003.0n 0 2003.1n {vdd} 2013.0n {vdd} 2013.1n 0
 + 2151.25n 0 2151.35n {vdd} 2161.25n {vdd} 2161.35n 0)
 REN en_s en 1k
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready fault
+XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
 + vdd 0 devarc_seq_gl
 CRDY ready 0 10f
 CFLT fault 0 10f
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2

@@ -35,28 +35,28 @@ RRST rst_s rst_n 1k
 VEN en_s 0 pwl(0 0 100.3n 0 100.4n {vdd} 800.3n {vdd} 800.4n 0)
 REN en_s en 1k
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready fault
+XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
 + vdd 0 devarc_seq_gl
 CRDY ready 0 10f
 CFLT fault 0 10f
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
 XLN2 dn2 outn vdd_div 0 sg13g2_inv_2
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) i(VVDDA) i(VVDD) v(en) v(ready) v(s_reg_en) v(xseq.gclk)
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-* tmax 1 ns: the kit cells stop with 'timestep too small' at a clk32 edge after a quiet
-* stretch with the default maximum step
-tran 10p 1718.75n 0 1n
+* trapezoidal, tmax 20 ps: the oscillation only has to run (its figures are top's); the
+* default maximum step stops the kit cells at a clk32 edge after a quiet stretch
+tran 10p 1718.75n 0 20p
 let vh = v(vdd)[0] / 2
 foreach m ia2 id2 t_en t_rdy t_rdyf g2
   let $m = -1

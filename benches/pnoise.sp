@@ -1,5 +1,5 @@
 pnoise: phase-noise estimate of the Devarc macro at one band code (ESTIMATE: impulse sensitivity function from charge injection in transient, noise densities from .noise at frozen points)
-* The macro as transistors in RUN (as in swing), mid vtune, signoff sets code and corner.
+* The macro as transistors as in swing, mid vtune; signoff sets code and corner.
 * Run 1: the unperturbed oscillation from the regulated DC point, kicked at 1 ns; its
 *   period t0 and, at 32 phases after a rising zero crossing of tankp - tankn, the two
 *   tank voltages.

@@ -8,7 +8,7 @@
 * are driven by transistors, never by a bridge. XSPICE delays set to 10 ps (default 1 ns).
 * A rst_n low from t = 0 resets the model at 1 ns (see benches/seq_cosim_por.txt); before that
 * its outputs are low. Uses the global parameter vdd.
-.subckt devarc_seq_ds clk32 rst_n en ready_a reg_en fast_en boost kick det_en out_en ready fault vdd vss
+.subckt devarc_seq_ds clk32 rst_n en ready_a reg_en fast_en kick det_en out_en ready fault vdd vss
 Ain [clk32 rst_n en ready_a] [d_clk32 d_rst_n_pin d_en d_ready_a] seq_adc
 .model seq_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 * rst_n held low from t = 0 reaches the model as a falling edge at 1 ns (seq_cosim_por.txt)
@@ -17,16 +17,15 @@ Apor [d_por] seq_por
 Aporor [d_rst_n_pin d_por] d_rst_n seq_or
 .model seq_or d_or rise_delay=1p fall_delay=1p
 Aseq [d_clk32 d_rst_n d_en d_ready_a]
-+ [d_reg_en d_fast_en d_boost d_kick d_det_en d_out_en d_ready d_fault] seq_ivl
++ [d_reg_en d_fast_en d_kick d_det_en d_out_en d_ready d_fault] seq_ivl
 .model seq_ivl d_cosim simulation="$ROOT/build/seq/ivlng.so"
 + sim_args=["$ROOT/build/seq/devarc_seq.vvp"]
 + lib_args=["$ROOT/build/seq/libvvp.so" "$ROOT/build/seq/ivlng"] delay=10p
-Aout [d_reg_en d_fast_en d_boost d_kick d_det_en d_out_en d_ready d_fault]
-+ [a_reg_en a_fast_en a_boost a_kick a_det_en a_out_en a_ready a_fault] seq_dac
+Aout [d_reg_en d_fast_en d_kick d_det_en d_out_en d_ready d_fault]
++ [a_reg_en a_fast_en a_kick a_det_en a_out_en a_ready a_fault] seq_dac
 .model seq_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 Xb_reg_en  reg_en  a_reg_en  vdd vss sg13g2_buf_1
 Xb_fast_en fast_en a_fast_en vdd vss sg13g2_buf_1
-Xb_boost   boost   a_boost   vdd vss sg13g2_buf_1
 Xb_kick    kick    a_kick    vdd vss sg13g2_buf_1
 Xb_det_en  det_en  a_det_en  vdd vss sg13g2_buf_1
 Xb_out_en  out_en  a_out_en  vdd vss sg13g2_buf_1

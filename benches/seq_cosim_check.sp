@@ -7,8 +7,8 @@ seq_cosim_check: the sequencer in d_cosim (Icarus) through its bridges and kit b
 * loaded by 10 fF.
 * Prints: t_ready_ns  en (50 %) rising to ready (50 %) rising
 *         states_ok   1 when the outputs follow the plan (architecture.md 3, N_REG 8, N_SET 2):
-*                     reg_en, fast_en and boost rise together; det_en and kick 8 cycles
-*                     later; kick one cycle, boost falls with it; ready_a; then out_en,
+*                     reg_en and fast_en rise together; det_en and kick 8 cycles
+*                     later; kick one cycle; ready_a; then out_en,
 *                     ready together with fast_en falling, 3 to 5 cycles after ready_a; en low: out_en and ready fall together,
 *                     det_en one cycle later, reg_en one more; fault never rises
 
@@ -29,10 +29,9 @@ Rdly det_en rdy_rc 10k
 Cdly rdy_rc 0 2p
 Xrdy ready_a rdy_rc vdd 0 sg13g2_buf_1
 
-Xseq clk32 rst_n en ready_a reg_en fast_en boost kick det_en out_en ready fault vdd 0 devarc_seq_ds
+Xseq clk32 rst_n en ready_a reg_en fast_en kick det_en out_en ready fault vdd 0 devarc_seq_ds
 Creg reg_en 0 10f
 Cfast fast_en 0 10f
-Cbst boost 0 10f
 Ckick kick 0 10f
 Cdet det_en 0 10f
 Cout out_en 0 10f
@@ -41,13 +40,13 @@ Cflt fault 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(en) v(reg_en) v(fast_en) v(boost) v(kick) v(det_en) v(ready_a) v(out_en) v(ready) v(fault) v(clk32)
+save v(vdd) v(en) v(reg_en) v(fast_en) v(kick) v(det_en) v(ready_a) v(out_en) v(ready) v(fault) v(clk32)
 * tmax 100 ps: with the default (span/50) the kit cells stop with 'timestep too small' at a
 * clk32 edge that follows a quiet stretch
 tran 10p 1100n 0 100p
 let vh = v(vdd)[0] / 2
 * a failed meas leaves its old value: start each at -1 and check it
-foreach m t_bst t_bstf t_en t_reg t_fast t_det t_kick t_kickf t_rdya t_out t_rdy t_fastf t_enf t_outf t_rdyf t_detf t_regf
+foreach m t_en t_reg t_fast t_det t_kick t_kickf t_rdya t_out t_rdy t_fastf t_enf t_outf t_rdyf t_detf t_regf
   let $m = -1
 end
 meas tran t_en     when v(en)=$&vh rise=1
@@ -60,8 +59,6 @@ meas tran t_rdya   when v(ready_a)=$&vh rise=1
 meas tran t_out    when v(out_en)=$&vh rise=1
 meas tran t_rdy    when v(ready)=$&vh rise=1
 meas tran t_fastf  when v(fast_en)=$&vh fall=1
-meas tran t_bst    when v(boost)=$&vh rise=1
-meas tran t_bstf   when v(boost)=$&vh fall=1
 meas tran t_enf    when v(en)=$&vh fall=1
 meas tran t_outf   when v(out_en)=$&vh fall=1
 meas tran t_rdyf   when v(ready)=$&vh fall=1
@@ -71,7 +68,7 @@ meas tran v_fault  max v(fault)
 let tc = 31.25e-9
 let near = 0.3e-9
 let ok = 1
-foreach m t_bst t_bstf t_en t_reg t_fast t_det t_kick t_kickf t_rdya t_out t_rdy t_fastf t_enf t_outf t_rdyf t_detf t_regf
+foreach m t_en t_reg t_fast t_det t_kick t_kickf t_rdya t_out t_rdy t_fastf t_enf t_outf t_rdyf t_detf t_regf
   if $m < 0
     let ok = 0
     echo "states: $m not measured"
@@ -105,10 +102,6 @@ end
 if (t_out - t_rdya < 3 * tc) or (t_out - t_rdya > 5 * tc)
   let ok = 0
   echo "states: ready_a to out_en not 3-5 cycles"
-end
-if (abs(t_bst - t_reg) > near) or (abs(t_bstf - t_kickf) > near)
-  let ok = 0
-  echo "states: boost not from reg_en to the end of the kick"
 end
 if (abs(t_rdy - t_out) > near) or (abs(t_fastf - t_out) > near)
   let ok = 0

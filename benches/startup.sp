@@ -36,15 +36,13 @@ Rre en_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
 Rfe en_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-Rbo en_s bo_a 1k
-Xbbo boost bo_a vdd 0 sg13g2_buf_1
 Rbe en_s be_a 1k
 Xbbe buf_en be_a vdd 0 sg13g2_buf_1
 Voe oe_s 0 0
 Roe oe_s oe_a 1k
 Xboe out_en oe_a vdd 0 sg13g2_buf_1
 
-XR vdda vdd 0 ibias reg_en fast_en boost vcore ib_det ib_comp devarc_reg
+XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp devarc_reg
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
 

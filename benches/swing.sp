@@ -1,7 +1,7 @@
 swing: differential tank swing of the Devarc macro at one band code, and the peak voltages on its sg13_lv devices
-* The macro as transistors, no sequencer: it sits in RUN (regulator on, detector on,
-* output ungated, fast_en and boost low) from its regulated DC point; a kit buffer
-* kicks the tank at 1 ns. Mid vtune. signoff sets code (0..7) and the corner.
+* The macro as transistors, no sequencer: regulator on in its wake-up state (fast_en
+* high, see benches/devarc_fixture.inc), detector on, output ungated, from its regulated
+* DC point; a kit buffer kicks the tank at 1 ns. swing prints vcore_v over its window. Mid vtune. signoff sets code (0..7) and the corner.
 * Prints vdiff_pp_mv (peak-to-peak of tankp - tankn over 20-25 ns), and the highest
 * and lowest voltage that any terminal of the core's sg13_lv devices sees against
 * another or against vss over 10-25 ns: pairs (tank nodes, vcore - tank, tank to tank)
@@ -23,6 +23,7 @@ altermod xdut.xc.xvar2:dsubw tlevc=1
 tran 5p 25n
 let vd = v(tankp)-v(tankn)
 meas tran vdpp pp vd from=20n to=25n
+meas tran vcore_v avg v(xdut.vcore) from=20n to=25n
 let vdiff_pp_mv = vdpp*1000
 let vcr = v(xdut.vcore)
 let s0 = v(xdut.xc.xb0a.sp)-v(xdut.xc.xb0a.sn)
@@ -47,6 +48,7 @@ foreach nd vd psp psn s0 s1 s2
   let hi = (-xmin  gt  hi)*(-xmin) + (-xmin  le  hi)*hi
 end
 echo "vdiff_pp_mv = $&vdiff_pp_mv"
+echo "vcore_v = $&vcore_v"
 echo "v_lv_max_v = $&hi"
 echo "v_lv_min_v = $&lo"
 .endc

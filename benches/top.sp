@@ -50,11 +50,11 @@ RRST rst_s rst_n 1k
 VEN en_s 0 pwl(0 0 20n 0 20.1n {vdd})
 REN en_s en 1k
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready fault
+XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
 + vdd_l 0 devarc_seq_ds
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_boost s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2

@@ -1,5 +1,5 @@
 tuning: band coverage of the Devarc macro, codes 0-7 at both ends of vtune
-* The macro as transistors in RUN, no sequencer (as in swing). For each code the
+* The macro as transistors, no sequencer, as in swing. For each code the
 * oscillation starts from the regulated DC point with a kick at 1 ns; the frequency is
 * taken from 20 rising zero crossings of tankp - tankn after 11 ns. vtune low (0.2 V)
 * puts the varactor's gates furthest above its well: most capacitance, lowest

@@ -38,11 +38,11 @@ project, and the test or run here that covers it. "Run" names a bench of
        oscillating: power at typical and the pass at slow cold were sized for the
        wrong current.
      - blocks binding rows
-     - The oscillating current measured (about Iq + 1.9 mA at typical); the
-       replica runs at a high current density only during start-up (boost) and
-       at a quarter of it in RUN, which sets vcore near 0.86 V at typical; the
-       pass sized for the slow-cold oscillating current.
-     - ``top`` prints the oscillating core current and p_total_mw; ``mc_osc``
+     - The oscillating current measured (about Iq + 1.9 mA); the pass sized for
+       the slow-cold oscillating current (5.4 mA). Power is not closed: a
+       start-up boost of the replica current met it in ``top`` but was set back
+       (doc/failures.md); the power row stands in signoff/pending.
+     - ``top`` prints the oscillating vdda current and p_total_mw; ``mc_osc``
        prints the pass headroom.
    * - DR-4
      - Varactor gates at vcore/2 with vtune stopping at vdd-0.2 give a narrow

@@ -1,9 +1,8 @@
 * devarc_bias: the regulator's currents from the 20 uA that the SoC sinks from
 * the ibias pin.
 * Ports: ibias    pin; the SoC sinks 20 uA from it (blocked here in power-down)
-*         irep     sources i_rep into the replica: 6.5 uA running; 24 uA while boost
-*                  (start-up); five times either while fast (the replica's fast
-*                  units, same density)
+*         irep     sources i_rep into the replica: 20 uA, 100 uA while fast (the
+*                  replica's fast units, same density)
 *         vbn      gate of the error amplifier's NMOS tail (10 uA diode; 20 uA tail)
 *         vbnf     gate of the amplifier's boost tail (20 uA diode; 80 uA tail) while
 *                  fast; held at vss otherwise
@@ -11,23 +10,12 @@
 *         ib_comp  sinks 5 uA from the comparator's PMOS diode (0 in power-down)
 *         en, en_b     reg_en at vdda level and its complement
 *         fast, fast_b fast_en at vdda level and its complement
-*         boost, boost_b  boost at vdda level and its complement (boost only
-*                  while fast: REG and CORE)
 *         vdda vss
-* Replica current (DR-3): the core's quiescent current is K x i_rep (K = 96). The
-* start-up margin at ss 85 C needs about 2.3 mA (24 uA), but the voltage-limited core
-* then draws about 3.9 mA oscillating at typical, over the power budget. So i_rep is
-* 24 uA only while boost is high (REG and the kick cycle) and 6.5 uA after it, which
-* sets vcore near 0.875 V at typical: about 2.6 mA oscillating. At the running point
-* the small-signal margin is still about 1.1-1.2 (ss 85 C, typical, code 7), so that a
-* kick alone restarts the core there; 5 uA (margin below 1 at code 7) held the
-* oscillation but did not restart it.
-* All devices sg13_hv (vdda reaches 1.98 V). Static current from vdda with en
-* high and fast low: 20 (ibias) + 6.5 (i_rep) + 10 (NMOS diode) = 36.5 uA, plus the
-* 20 uA tail in devarc_ota; 10 uA more on vdd through ib_det and ib_comp.
-* Wake-up: every gate node here is small enough that its own current settles it
-* in tens of ns (vbp is pulled down from vdda by the 20 uA pin current alone).
-.subckt devarc_bias ibias irep vbn vbnf ib_det ib_comp en en_b fast fast_b boost boost_b vdda vss
+* Replica current: the core's quiescent current is K x i_rep (K = 96), 1.92 mA, which
+* the start-up margin at ss 85 C needs. Oscillating, the voltage-limited core then draws
+* about 3.9 mA at typical, over the power budget (the power row stands open: see
+* doc/failures.md for the start-up boost that was tried).
+.subckt devarc_bias ibias irep vbn vbnf ib_det ib_comp en en_b fast fast_b vdda vss
 
 * series switch: the pin reaches the PMOS diode only while en is high. An NMOS,
 * because the diode node sits at vdda - Vsg (about 0.6 V at slow-cold), where a
@@ -43,19 +31,14 @@ XMCL ibias en_b vss vss sg13_hv_nmos w=4u l=0.45u
 * 1.05 V slow-cold, so the i_rep output keeps Vsd >= 0.42 V above its Vdsat at
 * slow-cold (vdda 1.62 V, vrep 1.2 V). 62 um^2 of gate in all on vbp.
 XMP0 vbp  vbp vdda vdda sg13_hv_pmos w=10u l=1u
-* i_rep running: 6.5 uA
-XMP1 irep vbp vdda vdda sg13_hv_pmos w=3.25u l=1u
-* i_rep start-up: 17.5 uA more while boost (gate switched between vbp and vdda)
-XMP1B irep vbpb vdda vdda sg13_hv_pmos w=8.75u l=1u
-XSPB vbp boost vbpb vss sg13_hv_nmos w=2u l=0.45u
-XUPB vbpb boost vdda vdda sg13_hv_pmos w=1u l=0.45u
+* i_rep: 20 uA, so that the core's quiescent current K x i_rep is 1.92 mA: the
+* start-up margin at ss 85 C (DR-2)
+XMP1 irep vbp vdda vdda sg13_hv_pmos w=10u l=1u
 XMP2 vbn  vbp vdda vdda sg13_hv_pmos w=5u l=1u
 * while fast: 4 x i_rep for the replica's fast units (same density: vrep unchanged)
 * and 20 uA for the boost tail's diode. Their gates are switched between vbp and
-* vdda, so that no switch sits in series with an output. 4 x 6.5 uA running; 4 x 17.5 uA
-* more with boost (boost is high only while fast is, so vbpb serves both).
-XMP3 irep vbpf vdda vdda sg13_hv_pmos w=13u l=1u
-XMP3B irep vbpb vdda vdda sg13_hv_pmos w=35u l=1u ng=4
+* vdda, so that no switch sits in series with an output.
+XMP3 irep vbpf vdda vdda sg13_hv_pmos w=40u l=1u ng=4
 XMP4 vbnf vbpf vdda vdda sg13_hv_pmos w=10u l=1u
 XSPF vbp fast vbpf vss sg13_hv_nmos w=2u l=0.45u
 XUPF vbpf fast vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -1,7 +1,6 @@
 * devarc_replica: the core's DC operating point in miniature. The regulator
 * holds vcore at vrep, so the core's quiescent current is K x i_rep.
-* Ports: vrep   replica top, fed by i_rep from devarc_bias (6.5 uA running, 24 uA at
-*               start-up with boost; five times either while fast)
+* Ports: vrep   replica top, fed by i_rep from devarc_bias (20 uA; 100 uA while fast)
 *        fast   vdda-level: high connects the four boost units (wake-up only)
 *        vss
 * The stack copies the core at rest: the PMOS from vrep (the core's PMOS sources
@@ -9,8 +8,8 @@
 * diode-connected, as the cross-coupled pairs are at DC where the inductor ties
 * tankp to tankn. The middle node is the tank's mid level. Same L (0.13 um) and
 * finger width (2 um) as the core; W is 1/K of a core pair's total width:
-* core 2 x 192 um per type, replica 4 um per type, K = 96, so 24 uA gives
-* 2.3 mA in the core at start-up and 6.5 uA gives 0.62 mA running.
+* core 2 x 192 um per type, replica 4 um per type, K = 96, so 20 uA gives
+* 1.92 mA in the core.
 * NMOS body: at its source, which is vss, exactly as in the core, whose NMOS
 * sources sit at vss. Stacking in this order (PMOS on top) copies Vgs, Vds and
 * Vbs of both core devices with no body effect and needs no isolated p-well.

@@ -6,7 +6,7 @@
 * buffer/detector taps, about 150 um each side at ~0.2 fF/um plus taps: 40 fF a side;
 * core supply strap 100 fF; enables and codes across the macro, ~100 um each: 10 fF;
 * local signal nets 3-5 fF.
-.subckt devarc_wires tankp tankn vcore vtune code0 code1 code2 kick reg_en fast_en boost
+.subckt devarc_wires tankp tankn vcore vtune code0 code1 code2 kick reg_en fast_en
 + det_en out_en outp outn vpk vrf ready_a vss
 CWTP tankp vss 40f
 CWTN tankn vss 40f
@@ -18,7 +18,6 @@ CWC2 code2 vss 10f
 CWK kick vss 10f
 CWRE reg_en vss 10f
 CWFE fast_en vss 10f
-CWBO boost vss 10f
 CWDE det_en vss 10f
 CWOE out_en vss 10f
 CWOP outp vss 5f

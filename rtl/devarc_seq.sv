@@ -2,22 +2,16 @@
 // devarc_seq: power-up sequencer of the Devarc oscillator macro (architecture.md, section 3).
 //
 //   OFF    all outputs low, gated clock stopped
-//   REG    reg_en, fast_en, boost                           N_REG cycles
-//   CORE   reg_en, fast_en, det_en, kick and boost (first cycle only)
+//   REG    reg_en, fast_en                                  N_REG cycles
+//   CORE   reg_en, fast_en, det_en, kick (first cycle only)
 //                                                            until ready_a (synchronised);
 //                                                            FAULT after N_TO cycles
-//   SETTLE reg_en, fast_en, det_en                           N_SET cycles: the core supply
-//                                                            settles at its running level
+//   SETTLE reg_en, fast_en, det_en                           N_SET cycles
 //   RUN    reg_en, det_en, out_en, ready                     until en low
 //   STOP   det_en low, then reg_en low (out_en, ready already low); N_STOP cycles -> OFF
 //          (with N_STOP = 3 the last STOP cycle has every output low)
 //   FAULT  reg_en, det_en, fault (output gated)              until en low -> STOP
-//
-// boost raises the replica's current (and so vcore and the core's quiescent current) for the
-// start-up margin while the kick starts the core; it falls with the kick, so that the replica,
-// vcore and the amplitude have the rest of CORE and SETTLE (4 cycles or more, about 4 time
-// constants of the replica's node) to reach their running values before the output is
-// ungated (wakeup_amplitude) and the reference filter closes (supply_tracking).
+
 //
 // DR-8: a synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once. out_en
 // and ready are registered from (next state is RUN) & en_s1, i.e. from the value that en_s takes
@@ -44,7 +38,7 @@
 module devarc_seq #(
   parameter int N_REG  = 8,   // REG cycles: the regulator settles in 214 ns at slow (startup)
   parameter int N_TO   = 16,  // CORE cycles before FAULT
-  parameter int N_SET  = 2,   // SETTLE cycles after ready_a: vcore settles after boost falls
+  parameter int N_SET  = 2,   // SETTLE cycles after ready_a: the amplitude settles
   parameter int N_STOP = 3    // STOP cycles (>= 2): det_en, then reg_en fall one cycle apart
 ) (
   input  logic clk32,
@@ -53,7 +47,6 @@ module devarc_seq #(
   input  logic ready_a,
   output logic reg_en,
   output logic fast_en,
-  output logic boost,
   output logic kick,
   output logic det_en,
   output logic out_en,
@@ -152,7 +145,7 @@ module devarc_seq #(
 
   // ---- registered outputs ------------------------------------------------------------------------
   logic stop_d;
-  logic reg_en_d, fast_en_d, boost_d, kick_d, det_en_d, run_d, fault_d;
+  logic reg_en_d, fast_en_d, kick_d, det_en_d, run_d, fault_d;
 
   always_comb begin
     stop_d    = (st_d == S_STOP);
@@ -162,7 +155,6 @@ module devarc_seq #(
               | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d == '0));
     fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
     kick_d    = (st_d == S_CORE) & (st != S_CORE);
-    boost_d   = (st_d == S_REG) | kick_d;   // REG and the kick cycle: within fast_en
     det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT);
     run_d     = (st_d == S_RUN) & en_s1;   // DR-8: only with the en_s of the same edge
     fault_d   = (st_d == S_FAULT);
@@ -174,7 +166,6 @@ module devarc_seq #(
       cnt     <= '0;
       reg_en  <= 1'b0;
       fast_en <= 1'b0;
-      boost   <= 1'b0;
       kick    <= 1'b0;
       det_en  <= 1'b0;
       out_en  <= 1'b0;
@@ -185,7 +176,6 @@ module devarc_seq #(
       cnt     <= cnt_d;
       reg_en  <= reg_en_d;
       fast_en <= fast_en_d;
-      boost   <= boost_d;
       kick    <= kick_d;
       det_en  <= det_en_d;
       out_en  <= run_d;

@@ -18,14 +18,14 @@ module tb_devarc_seq;
   localparam int  N_REG = 8, N_TO = 16, N_SET = 2;
 
   logic clk32 = 1'b0, rst_n = 1'b1, en = 1'b0, ready_a = 1'b0;
-  logic reg_en, fast_en, boost, kick, det_en, out_en, ready, fault;
+  logic reg_en, fast_en, kick, det_en, out_en, ready, fault;
   int   failures = 0;
 
   devarc_seq dut (.*);
 
   always #(TCK / 2) clk32 = ~clk32;
 
-  wire [7:0] outs = {boost, reg_en, fast_en, kick, det_en, out_en, ready, fault};
+  wire [6:0] outs = {reg_en, fast_en, kick, det_en, out_en, ready, fault};
 
   task automatic check(input bit c, input string msg);
     if (!c) begin
@@ -96,7 +96,7 @@ module tb_devarc_seq;
     g0 = gedges;
     #(20 * TCK);
     check(gedges == g0, {tag, ": gated clock still running"});
-    check(outs === 8'b0, {tag, ": outputs not low"});
+    check(outs === 7'b0, {tag, ": outputs not low"});
     check(dut.gclk === 1'b0, {tag, ": gclk not low"});
   endtask
 
@@ -138,7 +138,7 @@ module tb_devarc_seq;
     #1 rst_n = 1'b0;
     #1;
     mon_on = 1'b1;
-    check(outs === 8'b0, "outputs unknown or high in reset");
+    check(outs === 7'b0, "outputs unknown or high in reset");
     #(4 * TCK);
     check(gedges == 0, "gated clock runs in reset");
     rst_n = 1'b1;
@@ -151,19 +151,18 @@ module tb_devarc_seq;
       t_en = $realtime;
       en = 1'b1;
       wait (reg_en === 1'b1);
-      check(fast_en === 1'b1 && boost === 1'b1 && outs[4:0] == 0, "REG outputs");
+      check(fast_en === 1'b1 && outs[4:0] == 0, "REG outputs");
       edges_until(O_DET, 1'b1, n_reg);
       check(n_reg == N_REG, $sformatf("REG lasted %0d cycles", n_reg));
-      check(kick === 1'b1 && fast_en === 1'b1 && boost === 1'b1, "kick or boost not high on CORE entry");
+      check(kick === 1'b1 && fast_en === 1'b1, "kick not raised on CORE entry");
       edges_until(O_KICK, 1'b0, n);
       check(n == 1, $sformatf("kick lasted %0d cycles", n));
-      check(boost === 1'b0, "boost did not fall with the kick");
       fork
         begin #150 ready_a = 1'b1; end
         edges_until(O_OUT, 1'b1, n_core);
       join
       t_rdy = $realtime;
-      check(ready === 1'b1 && fast_en === 1'b0 && boost === 1'b0 && reg_en && det_en && !fault, "RUN outputs");
+      check(ready === 1'b1 && fast_en === 1'b0 && reg_en && det_en && !fault, "RUN outputs");
       // ready_a at 150 ns after det_en: 5 cycles, 2 sync, SETTLE (2), + one for the alignment
       check(n_core >= 8 && n_core <= 10, $sformatf("det_en to out_en %0d cycles", n_core));
       $display("run %0d: en -> ready %.2f ns (REG %0d, det_en -> ready %0d cycles)",
@@ -235,7 +234,7 @@ module tb_devarc_seq;
     wait (det_en === 1'b1);
     edges_until(O_FAULT, 1'b1, n);
     check(n == N_TO, $sformatf("CORE to FAULT %0d cycles", n));
-    check(reg_en && det_en && !boost && !fast_en && !out_en && !kick, "FAULT outputs");
+    check(reg_en && det_en && !fast_en && !out_en && !kick, "FAULT outputs");
     ready_a = 1'b1;                    // a late ready_a does not leave FAULT
     #(10 * TCK);
     check(fault === 1'b1 && out_en === 1'b0, "FAULT left on a late ready_a");
@@ -251,9 +250,9 @@ module tb_devarc_seq;
     wait (det_en === 1'b1);
     #(TCK + 3);
     rst_n = 1'b0;
-    #0.01 check(outs === 8'b0, "reset did not clear the outputs at once");
+    #0.01 check(outs === 7'b0, "reset did not clear the outputs at once");
     #(4 * TCK);
-    check(outs === 8'b0, "outputs in reset");
+    check(outs === 7'b0, "outputs in reset");
     rst_n = 1'b1;
     edges_until(O_DET, 1'b1, n);
     check(n >= N_REG + 2 && n <= N_REG + 4, $sformatf("restart after reset: %0d edges", n));

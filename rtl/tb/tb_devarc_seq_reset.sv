@@ -9,14 +9,14 @@ module tb_devarc_seq_reset;
   localparam real TCK = 31.25;
 
   logic clk32 = 1'b0, rst_n = 1'b1, en = 1'b0, ready_a = 1'b0;
-  logic reg_en, fast_en, boost, kick, det_en, out_en, ready, fault;
+  logic reg_en, fast_en, kick, det_en, out_en, ready, fault;
   int   unknown_outputs = 0, failures = 0;
 
   devarc_seq dut (.*);
 
   always #(TCK / 2) clk32 = ~clk32;
 
-  wire [7:0] outs = {boost, reg_en, fast_en, kick, det_en, out_en, ready, fault};
+  wire [6:0] outs = {reg_en, fast_en, kick, det_en, out_en, ready, fault};
 
   bit armed = 1'b0;   // from the first reset on
   always #0.25 if (armed) begin
@@ -24,7 +24,7 @@ module tb_devarc_seq_reset;
       unknown_outputs++;
       if (unknown_outputs <= 10) $display("unknown output %b at %.2f ns", outs, $realtime);
     end
-    if (!rst_n && outs !== 8'b0) begin
+    if (!rst_n && outs !== 7'b0) begin
       failures++;
       if (failures <= 10) $display("output %b in reset at %.2f ns", outs, $realtime);
     end

@@ -15,29 +15,37 @@ bench at the named corner unless said otherwise.
   bit's bias resistor, and each bit that was on loaded it (vcm fell to 0.21 V at code 7),
   so the off bits' switch nodes moved with the code. Fix: one 2 x 200 kohm rhigh divider a
   bit, pulled to vss by a small NMOS only while the bit is on.
-- **Power: 2.76 mA oscillating at typical for a 0.9 V core supply (5 mW from vdda for
-  the core alone).** Cause: the voltage-limited core draws about its quiescent current
-  plus 1.9 mA; a replica at the fixed current density that the start-up margin needs at
-  ss 85 C (about 1.8 mA) puts vcore near 1.0 V at typical and the core near 3.8 mA.
-  Wider pairs made it worse (512 um pairs drew 4.6 mA at 0.86 V: more crowbar current at
-  the swing peaks). Fix: two replica currents, a start-up one (boost, REG and CORE) for the
-  margin and a running one at a quarter of it (SETTLE and RUN), which sets vcore near
-  0.86 V at typical (2.3-2.4 mA oscillating); the sequencer has a boost output and two
-  SETTLE cycles for vcore to fall before ungating.
-- **At code 7 the core did not start from a kick in the running state (typical, 5 uA
-  replica current).** Cause: with the running quiescent current (0.48 mA) the small-signal
-  margin at code 7 is about 0.95: the voltage-limited oscillation holds there once
-  started, but a kick from rest decays. Fix: the running replica current raised to 6.5 uA
-  (0.62 mA, margin about 1.1-1.2 at code 7), still inside the power budget (5.44 mW at
-  typical in top); the sequencer's boost covers the start-up margin row.
-- **vcore 23 mV above the replica when the reference filter closed (mc_osc).** Cause:
-  after boost falls, the replica node (6 pF of filter capacitor while bypassed) needs
-  about 100 ns to reach its running level; with boost falling at SETTLE and fast_en two
-  cycles later, the filter froze vref on the way down. Fix: boost falls with the kick, so
-  that the rest of CORE and SETTLE (4 cycles or more) pass before fast_en falls: 5.9 mV.
-- **boost fell at the start of the kick instead of its end (d_cosim check).** Cause: in
-  the sequencer's always_comb, boost_d read kick_d before kick_d was assigned, so it used
-  the stale value. Fix: kick_d first; the Icarus bench now checks boost through the kick.
+- **Power over budget: the core draws about its quiescent current plus 1.9 mA once it
+  oscillates (voltage-limited).** Cause: the start-up margin at ss 85 C needs a
+  quiescent current of about 1.9 mA (K x i_rep = 96 x 20 uA), which at typical puts vcore
+  near 1.0 V and the oscillating core near 3.9 mA: the macro then takes about 7 mW
+  against 5.5 mW. Wider pairs made it worse (512 um pairs drew 4.6 mA at 0.86 V: more
+  crowbar current at the swing peaks). Tried (attempt 1 of the power row): a start-up
+  boost, the replica at 24 uA only during REG and the kick cycle and at 5 then 6.5 uA
+  after it (vcore near 0.875 V at typical). The whole wake-up met every top row at
+  typical (5.41 mW, 480 ns, 0.34 % amplitude error, 2.409 GHz). It was set back, because
+  (a) at the running point the core's small-signal margin is only about 1.1 at code 7,
+  so the benches that start the core at that point (swing, tuning, pnoise) saw it grow
+  too slowly (105 mV at slow after 25 ns), and (b) the replica's node (6 pF of filter
+  capacitor while bypassed) takes about 100 ns to fall from the start-up level, so
+  starting those benches in the start-up state left vcore 130 mV high in their window.
+  Next: a second replica for the start-up level switched onto vref (so that no large
+  node has to move when boost falls), or an amplitude control; the power row stands in
+  signoff/pending with its figure.
+- **At code 7 the core did not start from a kick at the boost design's running point
+  (5 uA replica current, typical).** Cause: small-signal margin about 0.95 there. Fix at
+  the time: 6.5 uA; the boost was later set back (above).
+- **vcore 23 mV above the replica when the reference filter closed (boost design,
+  mc_osc).** Cause: the replica's node needs about 100 ns after boost falls. Fix at the
+  time: boost fell with the kick; set back with the boost.
+- **boost fell at the start of the kick instead of its end (boost design, d_cosim
+  check).** Cause: in the sequencer's always_comb, boost_d read kick_d before kick_d was
+  assigned, so it used the stale value. Fix: kick_d first (then the boost was set back).
+- **swing at slow saw vcore 260 mV low in its window.** Cause: with the regulator in its
+  running state (slower loop) the oscillation's load step (1.9 to 5 mA) pulls vcore down
+  and it recovers over 100 ns or more. Fix: the oscillation benches keep the regulator in
+  its wake-up state (fast_en high), as in the sequencer's CORE state: vcore within 8 mV
+  of the replica at typical, 60 mV low at slow code 7, printed as vcore_v.
 - **Every transient with the varactor aborts at 85 C ('timestep too small ... dsubw'),
   and .ac gives NaN above about 50 C.** Cause: the kit's sg13_hv_svaricap substrate
   diode model (dsubw) has vj = 0.1 V and no tlevc; ngspice's default temperature law takes
@@ -56,7 +64,7 @@ bench at the named corner unless said otherwise.
 - **Comparisons in ngspice's let lines were taken as output redirection ('>').** Fix: the
   operators gt, lt, ge, le.
 - **Phase-noise estimate first -100 dBc/Hz, then -104.** Causes: (1) the core never
-  started in the pnoise run (see the core entry above); (2) the inductor's resistance,
+  started in the pnoise run (the boost design's running point, see above); (2) the inductor's resistance,
   held between two forced tank nodes, drives a large current at 1 MHz that no real tank
   sees, which counted as flicker; (3) at 1 % of qmax the phase steps (0.01 rad) were no
   larger than the difference that integration error alone makes between two runs. Fixes:
