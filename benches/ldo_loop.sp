@@ -90,6 +90,7 @@ By3s y3s 0 V={v(vcore)*sin(2*pi*f3*time)}
 .control
 set num_threads=1
 set pmw = 1000
+set nobracket = 0
 foreach st 0 1
 alterparam fast = $st
 reset
@@ -192,10 +193,10 @@ if ok = 1
   end
 else
   echo "no tone pair brackets |T| = 1: no margin printed for this state (the run fails)"
-  set pmw = "nan"
+  set nobracket = 1
 end
 end
-if $pmw = "nan"
+if $nobracket = 1
   echo "pm_deg not printed"
 else
   echo "pm_deg = $pmw"

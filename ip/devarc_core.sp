@@ -30,16 +30,18 @@ XMP2 tankn tankp vcore vcore sg13_lv_pmos w=192u l=0.13u ng=96
 XVAR1 tankp vtune tankn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 XVAR2 tankp vtune tankn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
-* ---- fixed trim capacitance: sets the band centre (two 1.96 pF MIMs in series, 0.98 pF
-* differential). Set so that code 4 at mid vtune sits near 2.44 GHz at typical and the
-* band 2.400-2.4835 GHz stays inside codes 0..7 at slow and fast (cap wcs/bcs +-10 %).
-XCTP tankp trimm cap_cmim w=36.1u l=36.1u
-XCTN trimm tankn cap_cmim w=36.1u l=36.1u
+* ---- fixed trim capacitance: sets the band centre (two 1.68 pF MIMs in series, 0.84 pF
+* differential). Set so that code 4 at mid vtune sits near 2.44 GHz at typical with
+* vcore near 1.0 V (36.1 um MIMs gave 2.358 GHz there). vtune = vdd/2 sits on the
+* varactor's high-capacitance side, so code 4 at mid vtune lies low in its code's range
+* and the band's lower edge at fast (cap bcs) is the tight one.
+XCTP tankp trimm cap_cmim w=33.4u l=33.4u
+XCTN trimm tankn cap_cmim w=33.4u l=33.4u
 * the series node is a virtual ground for the differential mode; 96 kohm rhigh gives it
 * a DC path (a floating node stops the operating point)
 XRT trimm vss vss rhigh w=0.5u l=35u
 
-* ---- band bank: binary, 1 / 2 / 4 units of 72 fF differential (two 144 fF MIMs in series)
+* ---- band bank: binary, 1 / 2 / 4 units of 69 fF differential (two 137 fF MIMs in series)
 XB0A tankp tankn code0 bb0 vss devarc_bank_unit
 XB1A tankp tankn code1 bb1 vss devarc_bank_unit
 XB1B tankp tankn code1 bb1 vss devarc_bank_unit
@@ -71,12 +73,13 @@ XRK tankp tankp_k vss rppd w=1u l=3.6u
 
 .ends devarc_core
 
-* One bank unit: 72 fF differential. Ron of the 24 um switch (about 12 ohm at Vgs = vdd)
-* times 72 fF gives Q > 40 at 2.4 GHz. The 10 kohm rppd bias resistors hold the switch
+* One bank unit: 69 fF differential (9.5 um MIMs: 9.74 um, 72 fF, left 0.46 % between
+* codes 6 and 7 at slow, where the large swing flattens the varactor's swing).
+* Ron of the 24 um switch (about 12 ohm at Vgs = vdd) times 69 fF gives Q > 40 at 2.4 GHz. The 10 kohm rppd bias resistors hold the switch
 * nodes at the bit's bias node (vss when on, vcore/2 when off) with no Q loss to speak of.
 .subckt devarc_bank_unit tankp tankn sw bias vss
-XCP tankp sp cap_cmim w=9.74u l=9.74u
-XCN sn tankn cap_cmim w=9.74u l=9.74u
+XCP tankp sp cap_cmim w=9.5u l=9.5u
+XCN sn tankn cap_cmim w=9.5u l=9.5u
 XMS sp sw sn vss sg13_lv_nmos w=24u l=0.13u ng=12
 XRP sp bias vss rppd w=0.5u l=19u
 XRN sn bias vss rppd w=0.5u l=19u
