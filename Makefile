@@ -10,7 +10,7 @@ SHELL   := /bin/bash
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/devarc.toml
-BENCHES := margin ldo_loop startup swing tuning mc_osc pnoise top pdown
+BENCHES := margin ldo_loop startup swing tuning mc_osc pnoise top pdown buffer detect seq_cosim_check
 N       ?= 500
 
 include rtl/seq.mk
