@@ -3,8 +3,9 @@ pnoise: phase-noise estimate of the Devarc macro at one band code (ESTIMATE: imp
 * Run 1: the unperturbed oscillation from the regulated DC point, kicked at 1 ns; its
 *   period t0 and, at 32 phases after a rising zero crossing of tankp - tankn, the two
 *   tank voltages.
-* Runs 2 and 3: ibias +10 % (which moves vcore through the replica) and vtune +20 mV;
-*   Kpush = df/dvcore and Kvco = df/dvtune against run 1.
+* Runs 2 and 3: ibias -5 % (which moves vcore through the replica) and vtune +20 mV,
+*   each source altered in place (ibias +10 % found no operating point at slow,
+*   code 7); Kpush = df/dvcore and Kvco = df/dvtune against run 1.
 * Run 4: 32 charge packets of 100 fC (5 % of qmax, about 2 pC) into tankp, 4.03 periods
 *   apart, so that they fall at phases spread over the cycle; written to pn_tran.txt;
 *   and the same run with packets of 1e-6 of that (the same time breakpoints), written
@@ -19,7 +20,7 @@ pnoise: phase-noise estimate of the Devarc macro at one band code (ESTIMATE: imp
 .include $ROOT/ip/devarc_reg.sp
 .include $ROOT/ip/devarc.sp
 .include $ROOT/benches/devarc_fixture.inc
-.param dvt=0 vt={vdd/2+dvt} iinj=0 tinj0=1u tspace=1n
+.param vt={vdd/2} iinj=0 tinj0=1u tspace=1n
 IINJ 0 tankp pulse(0 {iinj} {tinj0} 5p 5p 10p {tspace})
 VFP fpv 0 dc 0
 RFP tankp fpv 1e12
@@ -33,7 +34,7 @@ RNI nni 0 1k
 .control
 set num_threads=1
 * scalars that outlive each run live in the const plot, made before the first run:
-* par = [t0, f0, vcore (run 1), kpush, kvco, t_ref, f (scratch), vcore (scratch)]
+* par = [t0, f0, vcore (run 1), kpush, kvco, vtune source (run 1), f (scratch), vcore (scratch)]
 let par = vector(8)
 let vfp = vector(32)
 let vfn = vector(32)
@@ -43,7 +44,7 @@ let n_phase = 32
 let n_supply = 8
 let n_nodes = 2
 let df = 1e6
-save v(tankp) v(tankn) v(xdut.vcore)
+save v(tankp) v(tankn) v(xdut.vcore) v(vt_s)
 
 * ---- run 1: unperturbed
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
@@ -58,7 +59,7 @@ let t0x = (tb-ta)/16
 let const.par[0] = t0x
 let const.par[1] = 1/t0x
 let const.par[2] = vca
-let const.par[5] = ta
+let const.par[5] = v(vt_s)[0]
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let tk = ta + $k*t0x/32
   meas tran xp find v(tankp) at=$&tk
@@ -68,11 +69,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 destroy all
 
-* ---- run 2: supply pushing, ibias +10 % (vcore moves through the replica)
-alterparam i_bias = 22u
-reset
-altermod xdut.xc.xvar1:dsubw tlevc=1
-altermod xdut.xc.xvar2:dsubw tlevc=1
+* ---- run 2: supply pushing, ibias -5 % (vcore moves through the replica); the source
+* is altered in place, so that the operating point starts from run 1's solution
+alter ibias dc = 19e-6
 tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
@@ -83,12 +82,10 @@ let const.par[7] = vca
 destroy all
 let par[3] = (par[6]-par[1])/(par[7]-par[2])
 
-* ---- run 3: tuning gain, vtune +20 mV
-alterparam i_bias = 20u
-alterparam dvt = 0.02
-reset
-altermod xdut.xc.xvar1:dsubw tlevc=1
-altermod xdut.xc.xvar2:dsubw tlevc=1
+* ---- run 3: tuning gain, vtune +20 mV (in place, as run 2)
+alter ibias dc = 20e-6
+let vtx = par[5] + 0.02
+alter vvt dc = $&vtx
 tran 5p 16n
 let vd = v(tankp)-v(tankn)
 meas tran ta when vd=0 rise=1 from=8n
@@ -102,7 +99,6 @@ let t0 = par[0]
 let t_inj0 = 12e-9
 let t_space = 4.03125*t0
 let tstop = t_inj0 + n_inj*t_space + 3*t0
-alterparam dvt = 0
 alterparam tinj0 = $&t_inj0
 alterparam tspace = $&t_space
 foreach run 0 1

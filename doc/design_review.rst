@@ -71,7 +71,9 @@ project, and the test or run here that covers it. "Run" names a bench of
      - blocks binding rows
      - A kick (sg13_lv NMOS from tankp through 1 kohm rppd to vss) pulsed for one
        clk32 cycle; N_TO leads to FAULT.
-     - ``top`` prints the time from the kick to full swing.
+     - ``top`` prints the time from the kick to full swing. The run with the
+       kick removed was started but not finished (15-minute time-out): not
+       recorded.
    * - DR-8
      - en low mid-sequence is ignored; out_en rises after en fell.
      - degrades
@@ -107,5 +109,7 @@ project, and the test or run here that covers it. "Run" names a bench of
      - blocks a binding row
      - The latch clears only while clk32 is low with the state OFF and en and
        both synchroniser flops low.
-     - Icarus bench (short pulses, full run); ``pdown`` after a full run and
-       after short en pulses.
+     - Icarus bench on the RTL and the gate-level netlist (short pulses, full
+       runs); ``pdown`` after short en pulses (row powerdown_after_pulses);
+       ``benches/pdown_run.sp`` after a full run is built but too slow for CI
+       (signoff/pending).

@@ -47,7 +47,47 @@ are in `signoff/devarc.toml`.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (transistors with the kit's models, estimated
+wire loads; nothing is drawn or extracted yet), from the CI run of `make test`
+(`signoff run signoff/devarc.toml`) on 2026-12-23 on a clean clone at the typical, slow
+and fast corners; "worst" is the worst over corners (and codes or mismatch samples where
+the row has them). The block rows of the buffer and detector come from `signoff sim` of
+benches/buffer.sp and benches/detect.sp on the same day.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| wake-up time, enable to ungated output | <= 600 ns | 480.3 ns | slow | met |
+| amplitude at ungating against final | <= 10 % | 0.44 % | slow | met |
+| function_typical: f at the divider input, code 4, mid vtune | 2.400-2.4835 GHz | 2.4421 GHz | typical | met |
+| output swing at the divider input | >= 80 % of vdd | 106.2 % | fast | met |
+| power, both rails, typical | <= 5.5 mW | 7.62 mW | typical | missed (pending) |
+| power-down current | <= 2 uA | 1.02 uA | fast | met |
+| power-down current after short en pulses (own row) | <= 2 uA | 1.04 uA | fast | met |
+| differential tank swing, every code | >= 500 mV | 1732 mV | fast code 7 | met |
+| lowest frequency reached | <= 2.400 GHz | 2.415 GHz | fast | missed (pending) |
+| highest frequency reached | >= 2.4835 GHz | 2.600 GHz | slow | met |
+| least overlap of adjacent codes | >= 0.5 % | 0.63 % | slow | met |
+| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -101.4 dBc/Hz | typical code 0 | missed (pending) |
+| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -101.4 dBc/Hz | typical code 0 | missed (stretch, gates nothing) |
+| start-up margin (gmn+gmp)Rp/2, 30 samples | >= 2.5 | 2.70 | slow 85 C | met |
+| core supply against replica, 30 samples | <= 20 mV | 14.8 mV | slow 85 C | met |
+| oscillates, 30 samples | >= 100 mV | 2176 mV | slow 85 C | met |
+| regulator phase margin (worst of .ac and oscillating, running and wake-up) | >= 45 deg | 57.9 deg | fast | met |
+| replica start-up from a dead start | <= 300 ns | 213.6 ns | slow | met |
+| buffer start-up | <= 300 ns | 206.7 ns | slow | met |
+| peak voltage on the core's lv devices, code 0, vdd 1.08/1.32 V (own row) | <= 1.32 V | 1.30 V | slow | met |
+| model settling, model agreement, logic bench, reset test, flow rows | | not built | | pending |
+
+Block benches (signoff sim, 2026-12-23): buffers 0.48 mW for both at typical (0.36 slow,
+0.66 fast), input load 11 fF (6-18 fF), output swing 100-107 % of vdd; detector and
+comparator 21 uA, ready_a 6-7 ns after full amplitude, threshold 120-139 mV a side, no
+false ready. Top at typical: 3.97 mA from vdda while oscillating (the core about 3.9 mA,
+DR-3). The sequencer's Icarus benches (RTL and gate level) report failures = 0 and
+unknown_outputs = 0.
+
+CPU: the whole CI run took 14.6 minutes on 8 cores (113 CPU-minutes), of which each
+oscillation point of the macro takes 10-20 s of one thread, top 7 minutes, pnoise about 3
+minutes a code and corner, tuning about 5 minutes a corner, pdown 3 minutes.
 
 ## Layout of the repository
 
@@ -72,3 +112,10 @@ RESULTS_TABLE
   (tlevc = 1 on that diode) at run time: see `doc/failures.md`.
 - Every figure here comes from schematic simulation (transistors with the kit's models,
   estimated wire loads); nothing is drawn or extracted yet.
+- What is not met or not built stands in `signoff/pending` with its figure and reason;
+  the design failures met on the way are in `doc/failures.md`, the design review's rows in
+  `doc/design_review.rst`.
+- The block benches buffer, detect and seq_cosim_check have no row of their own, so
+  `signoff run` leaves them out; `make typical` and `make corners` run them.
+- benches/pdown_run.sp (power-down current after a full wake-up) is built but too slow
+  for CI; it stands in `signoff/pending`.

@@ -76,6 +76,9 @@ bench at the named corner unless said otherwise.
 - **pdown did not finish in 15 minutes.** Cause: the full wake-up inside the 5.4 us run
   (the core oscillating for about 900 ns with the gate-level sequencer as transistors).
   Fix: the full run and the current after it moved to a bench of their own, pdown_run.
+- **pnoise at slow, code 7 gave no value: no operating point for the ibias step of the
+  Kpush run (+10 %), neither from scratch nor altered in place.** Fix: the step is -5 %,
+  altered in place from run 1's solution.
 - **.noise failed at the frozen points ('ac input not found', then no data).** Causes: the
   input source had no AC value; a .save line limited the noise plot. Fixes: a dedicated
   input source with ac 1; save in the control block for the transients only.
