@@ -67,8 +67,8 @@ benches/buffer.sp and benches/detect.sp on the same day.
 | lowest frequency reached | <= 2.400 GHz | 2.415 GHz | fast | missed (pending) |
 | highest frequency reached | >= 2.4835 GHz | 2.600 GHz | slow | met |
 | least overlap of adjacent codes | >= 0.5 % | 0.63 % | slow | met |
-| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -101.4 dBc/Hz | typical code 0 | missed (pending) |
-| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -101.4 dBc/Hz | typical code 0 | missed (stretch, gates nothing) |
+| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -10.5 dBc/Hz (not physical: the ISF extraction failed there); the other points -101.9 to -108.2 | fast code 0 | missed (pending) |
+| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -101.9 dBc/Hz | typical code 0 | missed (stretch, gates nothing) |
 | start-up margin (gmn+gmp)Rp/2, 30 samples | >= 2.5 | 2.70 | slow 85 C | met |
 | core supply against replica, 30 samples | <= 20 mV | 14.8 mV | slow 85 C | met |
 | oscillates, 30 samples | >= 100 mV | 2176 mV | slow 85 C | met |
@@ -85,7 +85,7 @@ false ready. Top at typical: 3.97 mA from vdda while oscillating (the core about
 DR-3). The sequencer's Icarus benches (RTL and gate level) report failures = 0 and
 unknown_outputs = 0.
 
-CPU: the whole CI run took 14.6 minutes on 8 cores (113 CPU-minutes), of which each
+CPU: the whole CI run took 14.1 minutes on 8 cores (109 CPU-minutes), of which each
 oscillation point of the macro takes 10-20 s of one thread, top 7 minutes, pnoise about 3
 minutes a code and corner, tuning about 5 minutes a corner, pdown 3 minutes.
 
