@@ -79,6 +79,9 @@ bench at the named corner unless said otherwise.
 - **pnoise at slow, code 7 gave no value: no operating point for the ibias step of the
   Kpush run (+10 %), neither from scratch nor altered in place.** Fix: the step is -5 %,
   altered in place from run 1's solution.
+- **pnoise at fast, code 0 printed -10.5 dBc/Hz (CI run, 2026-12-23), white term -16.5
+  dBc/Hz.** Not a figure of the circuit: the ISF extraction from the two transients failed
+  there (cause not analysed yet). Stands open in signoff/pending.
 - **.noise failed at the frozen points ('ac input not found', then no data).** Causes: the
   input source had no AC value; a .save line limited the noise plot. Fixes: a dedicated
   input source with ac 1; save in the control block for the transients only.
