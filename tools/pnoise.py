@@ -174,22 +174,6 @@ def zero_crossings(t, v):
     return out
 
 
-def rising_crossings(t, v):
-    """Times of the rising zero crossings."""
-    return [c for c, d in zero_crossings(t, v) if d > 0]
-
-
-def _line_fit(idx, times):
-    n = len(idx)
-    mi = sum(idx) / n
-    mt = sum(times) / n
-    sxx = sum((i - mi) ** 2 for i in idx)
-    if sxx == 0:
-        raise PnoiseError("crossing fit needs two or more crossings")
-    slope = sum((i - mi) * (tt - mt) for i, tt in zip(idx, times)) / sxx
-    return slope, mt - slope * mi
-
-
 def extract_isf(t, v, t_ref, v_ref, t_inj, t0, settle_cycles=1.5, guard=0.15):
     """Phase step per injection: returns [(x_j, dphi_j)], x from the rising crossing.
 
@@ -224,7 +208,7 @@ def extract_isf(t, v, t_ref, v_ref, t_inj, t0, settle_cycles=1.5, guard=0.15):
 
     res = []
     edges = list(t_inj) + [delay[n - 1][0] + 1e-15]
-    prev = t_inj[0] - (edges[1] - edges[0])
+    prev = None                      # the packet before; the first one looks 3 cycles back
     for j, tj in enumerate(t_inj):
         d_before = window(prev + settle_cycles * t0, tj - guard * t0) if j else \
             window(tj - 3 * t0, tj - guard * t0)
