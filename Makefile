@@ -4,6 +4,10 @@
 #   make mc N=500       the mismatch rows at slow (-40 and 85 C) with N samples;
 #                       results, failures too, recorded in doc/mc_results.md
 #   make test           CI: the build, the tool and logic tests, then signoff run
+#   make layout         the core's layout, build/gds/devarc_core.gds (KLayout, the kit's PCells)
+#   make pex            its extraction: build/extracted/devarc_core_own.spice (varicaps added to
+#                       Magic's netlist), checked and copied by signoff extract
+#   make layout-png     doc/devarc_core_layout.png
 # Build outputs go to build/ (never committed). The sign-off command is `signoff`,
 # a tool that the project needs; only its last line SIGNOFF PASS is signed off.
 SHELL   := /bin/bash
@@ -15,7 +19,10 @@ N       ?= 500
 
 include rtl/seq.mk
 
-.PHONY: all build test tool-tests typical corners mc clean
+KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all build test tool-tests typical corners mc clean layout pex layout-png
 
 all: build
 
@@ -26,7 +33,18 @@ build: seq-vvp seq-gl
 tool-tests:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
-test: build tool-tests seq-test
+layout:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/devarc_core.py
+
+pex: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT_PY) layout/own_extraction.py
+	$(SIGNOFF) extract signoff/devarc_core.toml devarc_core
+
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/snapshot.py
+
+test: build tool-tests seq-test pex
+	$(SIGNOFF) run signoff/devarc_core.toml
 	$(SIGNOFF) run $(CONFIG)
 
 typical: build

@@ -1,24 +1,22 @@
-* devarc_fixture: the bench around the Devarc macro without the sequencer, shared by the
-* swing, tuning, margin and pnoise decks (each sets the parameters below).
-* - rails from bench sources; the divider load and the drivers that stand for the
-*   sequencer's flops sit on their own supplies (vdd_div, vdd_l), outside the macro's
-*   power;
-* - ibias: a 20 uA sink with 10 Mohm in parallel, as the SoC's bias generator;
-* - vtune through 10 kohm (the loop filter's source); code pins through 1 kohm with
-*   100 ps edges from bench sources;
-* - sequencer outputs: bench levels through 1 kohm into kit buffers (sg13g2_buf_1), the
-*   cells that stand for the sequencer's output flops; kick: one pulse at 1 ns. The
-*   regulator is in its wake-up state by default (fast_en high: reference filter
-*   bypassed, amplifier tail boosted), as in the sequencer's CORE state where the kick
-*   comes: the running state's slower loop lets vcore sag some 250 mV at slow when the
-*   oscillation's load step arrives, and recovers over 100 ns or more, longer than the
-*   benches; the DC point is the same (vref = vrep either way);
-* - the off-macro 2 nH inductor; each output loaded by two sg13g2_inv_2 inputs, the
-*   divider's input stage; ready_a by a kit inverter input (the synchroniser's load).
-* Parameters: code (0..7), vt (V), e_reg e_fast e_det e_out (0/1), t_kick (s),
-* i_bias (A).
-.param code=4 vt=0.6 e_reg=1 e_fast=1 e_det=1 e_out=1 t_kick=2n i_bias=20u
+* devarc_fixture: the Devarc macro without the sequencer, for the swing, tuning, margin and pnoise decks
+* Rails from bench sources; the divider load and the drivers that stand for the sequencer's
+* flops sit on their own supplies (vdd_div, vdd_l), outside the macro's power. ibias: a
+* 20 uA sink with 10 Mohm beside it (the SoC's bias generator). vtune through 10 kohm (the
+* loop filter's source); code pins through 1 kohm from bench sources.
+* The sequencer's outputs are bench levels through 1 kohm into kit buffers (the cells that
+* stand for its output flops), in its order, compressed in time: from the regulated DC point
+* of CORE (start-up level, wake-up state, detector on), the kick at 1 ns; the reference steps
+* to the running level at t_lvl (SETTLE); fast_en falls at t_run (RUN). A deck that sets
+* t_lvl and t_run beyond its run stays at the start-up level in the wake-up state.
+* Parameters: code (0..7), vt (V), e_reg e_fast e_det e_out e_kick (0/1), t_kick (s),
+* t_lvl and t_run (s), lvl_dc (1: the running level from DC on, for .op, .ac and .noise in
+* RUN with e_fast = 0), i_bias (A); code_b (0..7): the band code from t_cs1 to t_cs2 (s),
+* beyond every run by default.
+.param code=4 vt=0.6 e_reg=1 e_fast=1 e_det=1 e_out=1 e_kick=1 t_kick=2n t_lvl=6n t_run=15n
++ lvl_dc=0 i_bias=20u code_b=code t_cs1=1 t_cs2=1
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.param bb0={code_b-2*floor(code_b/2)} bb1={floor(code_b/2)-2*floor(code_b/4)}
++ bb2={floor(code_b/4)}
 
 VVDDA vdda 0 {vdda}
 VVDD vdd 0 {vdd}
@@ -31,32 +29,38 @@ RBIAS ibias 0 10meg
 VVT vt_s 0 {vt}
 RVT vt_s vtune 10k
 
-VC0 c0_s 0 {b0*vdd}
+VC0 c0_s 0 pwl(0 {b0*vdd} {t_cs1} {b0*vdd} {t_cs1+100p} {bb0*vdd}
++ {t_cs2} {bb0*vdd} {t_cs2+100p} {b0*vdd})
 RC0 c0_s code0 1k
-VC1 c1_s 0 {b1*vdd}
+VC1 c1_s 0 pwl(0 {b1*vdd} {t_cs1} {b1*vdd} {t_cs1+100p} {bb1*vdd}
++ {t_cs2} {bb1*vdd} {t_cs2+100p} {b1*vdd})
 RC1 c1_s code1 1k
-VC2 c2_s 0 {b2*vdd}
+VC2 c2_s 0 pwl(0 {b2*vdd} {t_cs1} {b2*vdd} {t_cs1+100p} {bb2*vdd}
++ {t_cs2} {bb2*vdd} {t_cs2+100p} {b2*vdd})
 RC2 c2_s code2 1k
 
 VSRE sre 0 {e_reg*vdd}
-VSFE sfe 0 {e_fast*vdd}
+VSFE sfe 0 pwl(0 {e_fast*vdd} {t_run} {e_fast*vdd} {t_run+100p} 0)
+VSRL srl 0 pwl(0 {lvl_dc*vdd} {t_lvl} {lvl_dc*vdd} {t_lvl+100p} {vdd})
 VSDE sde 0 {e_det*vdd}
 VSOE soe 0 {e_out*vdd}
-VSKI ski 0 pulse(0 {vdd} 1n 100p 100p {t_kick} 1)
+VSKI ski 0 pulse(0 {e_kick*vdd} 1n 100p 100p {t_kick} 1)
 RSRE sre sre_r 1k
 RSFE sfe sfe_r 1k
+RSRL srl srl_r 1k
 RSDE sde sde_r 1k
 RSOE soe soe_r 1k
 RSKI ski ski_r 1k
 XFRE s_reg_en sre_r vdd_l 0 sg13g2_buf_1
 XFFE s_fast_en sfe_r vdd_l 0 sg13g2_buf_1
+XFRL s_run_lvl srl_r vdd_l 0 sg13g2_buf_1
 XFDE s_det_en sde_r vdd_l 0 sg13g2_buf_1
 XFOE s_out_en soe_r vdd_l 0 sg13g2_buf_1
 XFKI s_kick ski_r vdd_l 0 sg13g2_buf_1
 
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_run_lvl s_kick s_det_en s_out_en ready_a devarc
 
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2

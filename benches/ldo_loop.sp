@@ -17,20 +17,26 @@ ldo_loop: regulator loop gain with the core as its load, quiescent (.ac) and osc
 *     at 1.009 V) the tones gave |T| within 2 % and its phase within 1.1 deg of the
 *     .ac values at 5, 10 and 15 MHz. kickon = 0 leaves the kick out (the core then
 *     still starts by itself within the run: its kick device makes it asymmetric).
-* Both states of the regulator are measured: running (fast_en low) and wake-up
-* (fast_en high: the amplifier's boost tail is on, and the kick comes in this state).
-* Prints pm_ac_deg, ugf_ac_mhz, pm_osc_deg, ugf_osc_mhz (running state), the same
-* with _wake (wake-up state), and pm_deg, the worst of the four margins, with
-* ugf_mhz, its crossing.
+* The regulator's states and levels are measured in turn, as the sequencer visits them:
+*   run     fast_en low, running level (RUN)
+*   wake    fast_en high, start-up level (REG, CORE: the amplifier's wake-up tail is on, and
+*           the kick comes in this state)
+*   settle  fast_en high, running level (SETTLE)
+*   fault   fast_en low, start-up level (FAULT), .ac only: the core is at rest there
+* For .ac each state is held from DC. For the transient each run starts in the wake state,
+* kicked at 1 ns, and steps as the sequencer does: run_lvl at 20 ns (settle, run), fast_en
+* falls at 40 ns (run); the tones' window starts well after the last step.
+* Prints pm_ac_<state>_deg, ugf_ac_<state>_mhz, pm_osc_<state>_deg, ugf_osc_<state>_mhz,
+* and pm_deg, the worst of all the margins, with ugf_mhz, its crossing.
 * The kit's hv varactor diode (dsubw, vj = 0.1 V) has a junction potential that
 * turns negative above about 60 C with tlevc = 0; the deck selects tlevc = 1 for
 * it (bench-level model option, recorded), as the core's benches do.
 .include $ROOT/ip/devarc_reg.sp
-.param fast=0
+.param fast=0 lvl=1 fast0=1 lvl0=0
 .param ainj=4m kickon=1
 * tones: 5, 10, 15 MHz (running state; window 110-310 ns, whole periods of each);
-* three times higher in the wake-up state (fast_en high), whose crossing is higher
-* (window 50-116.7 ns, one period of the lowest)
+* three times higher in the wake-up states (fast_en high), whose crossing is higher
+* (window of one period of the lowest, after the level step has settled)
 .param f1={5meg*(1+2*fast)} f2={10meg*(1+2*fast)} f3={15meg*(1+2*fast)}
 .csparam f1={f1} f2={f2} f3={f3}
 
@@ -45,16 +51,19 @@ Rb ibias 0 10meg
 Vre re_s 0 {vdd}
 Rre re_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
-Vfe fe_s 0 {fast*vdd}
+Vfe fe_s 0 pwl(0 {fast0*vdd} 40n {fast0*vdd} 40.1n {fast*vdd})
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp vsns devarc_reg_k
+Vrl rl_s 0 pwl(0 {lvl0*vdd} 20n {lvl0*vdd} 20.1n {lvl*vdd})
+Rrl rl_s rl_a 1k
+Xbrl run_lvl rl_a vdd 0 sg13g2_buf_1
+XR vdda vdd 0 ibias reg_en fast_en run_lvl vcore ib_det ib_comp vsns devarc_reg_k
 * detector and comparator bias inputs: diode PMOS from vdd
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
 
 * core at code 4 (code2 high), vtune 0.6 V through 10 kohm, tank inductor
-XC tp tn vcore vt c0 c1 c2 kick vdd 0 devarc_core
+XC tp tn vcore vt c0 c1 c2 kick 0 devarc_core
 XL tp tn devarc_ind
 Rt vt vt_s 10k
 Vt vt_s 0 0.6
@@ -91,26 +100,47 @@ By3s y3s 0 V={v(vcore)*sin(2*pi*f3*time)}
 set num_threads=1
 set pmw = 1000
 set nobracket = 0
-foreach st 0 1
-alterparam fast = $st
-reset
-altermod xc.xvar1:dsubw tlevc=1
-altermod xc.xvar2:dsubw tlevc=1
+foreach st 0 1 2 3
 if $st = 0
-  set sfx = ""
+  set sfx = "_run"
+  set fv = 0
+  set lv = 1
   set tw0 = 110n
   set tw1 = 310n
-else
+end
+if $st = 1
   set sfx = "_wake"
+  set fv = 1
+  set lv = 0
   set tw0 = 50n
   set tw1 = 116.6667n
 end
+if $st = 2
+  set sfx = "_settle"
+  set fv = 1
+  set lv = 1
+  set tw0 = 60n
+  set tw1 = 126.6667n
+end
+if $st = 3
+  set sfx = "_fault"
+  set fv = 0
+  set lv = 0
+end
+* .ac: the state held from DC
+alterparam fast = $fv
+alterparam lvl = $lv
+alterparam fast0 = $fv
+alterparam lvl0 = $lv
+reset
+altermod xc.xvar1:dsubw tlevc=1
+altermod xc.xvar2:dsubw tlevc=1
 * ---- (a) quiescent core, .ac through the L/C break (the kick stays low: no transient)
 op
 let vcore_q = v(vcore)
-let vrep_q = v(xr.vrep)
+let vref_q = v(xr.vref)
 echo "vcore_q{$sfx}_v = $&vcore_q"
-echo "vrep_q{$sfx}_v = $&vrep_q"
+echo "vref_q{$sfx}_v = $&vref_q"
 ac dec 40 10k 1g
 let tl = -v(vcore)/v(vsns)
 let mag = db(tl)
@@ -125,7 +155,16 @@ if pm_ac < $pmw
   set pmw = "$&pm_ac"
   set ugfw = "$&ugf_ac_m"
 end
-* ---- (b) oscillating core, transient with series injection
+if $st = 3
+  destroy all
+  continue
+end
+* ---- (b) oscillating core, transient with series injection, from the wake state
+alterparam fast0 = 1
+alterparam lvl0 = 0
+reset
+altermod xc.xvar1:dsubw tlevc=1
+altermod xc.xvar2:dsubw tlevc=1
 alter lbrk = 1e-15
 alter cbrk = 1e-18
 save v(vcore) v(vsns) v(tp) v(tn) v(x1c) v(x1s) v(y1c) v(y1s) v(x2c) v(x2s) v(y2c) v(y2s) v(x3c) v(x3s) v(y3c) v(y3s)

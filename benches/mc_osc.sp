@@ -17,10 +17,10 @@ mc_osc: regulator, replica and core oscillating at the highest capacitance
 *                     output-side input device (weak inversion). Below zero the
 *                     amplifier's output device leaves saturation and the loop
 *                     gain collapses: the pass has run out of gate drive (DR-3).
-*   vcore_v, vrep_v, vg_v, icore_ma (mean current into the core from vcore)
+*   vcore_v, vrr_v, vg_v, icore_ma (mean current into the core from vcore)
 * The kit's hv varactor diode needs tlevc = 1 above about 60 C (see ldo_loop.sp).
 .include $ROOT/ip/devarc_reg.sp
-.param tstop=180n t0={tstop-5n}
+.param tstop=75n t0={tstop-5n}
 .csparam tstop={tstop} t0={t0}
 
 Vdda vdda_s 0 {vdda}
@@ -32,16 +32,19 @@ Rb ibias 0 10meg
 Vre re_s 0 {vdd}
 Rre re_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
-Vfe fe_s 0 PWL(0 {vdd} 157n {vdd} 157.1n 0)
+Vfe fe_s 0 PWL(0 {vdd} 30n {vdd} 30.1n 0)
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-XR vdda vdd 0 ibias reg_en fast_en vcore_r ib_det ib_comp devarc_reg
+Vrl rl_s 0 PWL(0 0 15n 0 15.1n {vdd})
+Rrl rl_s rl_a 1k
+Xbrl run_lvl rl_a vdd 0 sg13g2_buf_1
+XR vdda vdd 0 ibias reg_en fast_en run_lvl vcore_r ib_det ib_comp devarc_reg
 * ammeter between the regulator and the core (0 V)
 Vim vcore_r vcore 0
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
 
-XC tp tn vcore vt c0 c1 c2 kick vdd 0 devarc_core
+XC tp tn vcore vt c0 c1 c2 kick 0 devarc_core
 XL tp tn devarc_ind
 Rt vt vt_s 10k
 Vt vt_s 0 0.2
@@ -56,20 +59,21 @@ Xbk kick k_a vdd 0 sg13g2_buf_1
 Bhr hr 0 V={v(xr.xk.vg) - v(xr.xk.tail) - 4*8.617e-5*(temper+273.15)}
 Rhr hr 0 1
 
-.option method=gear reltol=1e-4
+.option method=trap reltol=1e-4
 .control
 set num_threads=1
 altermod xc.xvar1:dsubw tlevc=1
 altermod xc.xvar2:dsubw tlevc=1
-save v(vcore) v(xr.xk.vrep) v(xr.xk.vg) v(xr.xk.tail) v(tp) v(tn) v(hr) i(vim)
-tran 4p $&tstop 0 8p
-let err = abs(v(vcore) - v(xr.xk.vrep))
+save v(vcore) v(xr.xk.vrr) v(xr.xk.vg) v(xr.xk.tail) v(tp) v(tn) v(hr) i(vim)
+* steps under 20 ps, set by the truncation error
+tran 5p $&tstop 0 20p
+let err = abs(v(vcore) - v(xr.xk.vrr))
 let vd = v(tp) - v(tn)
 meas tran err_avg avg err from=$&t0 to=$&tstop
 meas tran vd_pp pp vd from=$&t0 to=$&tstop
 meas tran hr_avg avg v(hr) from=$&t0 to=$&tstop
 meas tran vcore_v avg v(vcore) from=$&t0 to=$&tstop
-meas tran vrep_v avg v(xr.xk.vrep) from=$&t0 to=$&tstop
+meas tran vrr_v avg v(xr.xk.vrr) from=$&t0 to=$&tstop
 meas tran vg_v avg v(xr.xk.vg) from=$&t0 to=$&tstop
 meas tran icore avg i(vim) from=$&t0 to=$&tstop
 let icore_ma = icore*1000

@@ -1,6 +1,6 @@
 pdown: power-down current of the Devarc macro with its gate-level sequencer as kit-cell transistors, clock and bias source running
 * The whole macro as transistors with the sequencer as its yosys netlist of kit cells
-* (build/seq/devarc_seq_gl.sp, `make seq-gl`), on the macro's vdd (DR-5). Run at fast
+* (build/seq/devarc_seq_gl.sp, `make seq-gl`), on its own source at vdd. Run at fast
 * (ff, 1.32/1.98 V, 85 C) for the powerdown_current row.
 * Stimulus: clk32 32 MHz through 50 ohm with 100 ps edges throughout, except (iv);
 * rst_n pulse at the start; en through 1 kohm; ibias 20 uA sink with 10 Mohm (running);
@@ -15,7 +15,8 @@ pdown: power-down current of the Devarc macro with its gate-level sequencer as k
 * The current after a full wake-up and shutdown (ii) is the bench pdown_run's.
 * Every window holds whole clk32 periods, so the charge that clk32 pushes through the pin
 * gate cancels. Currents are transient averages of vdda + vdd (never .op).
-* Prints i_total_ua, i_after_pulse_ua, i_noclk_ua, di_clk_ua (largest difference to
+* Prints i_total_ua (macro and sequencer; i_analog_ua the macro alone, i_logic_ua the sequencer's
+* own source), i_after_pulse_ua, i_noclk_ua, di_clk_ua (largest difference to
 * i_noclk_ua; DR-5 wants < 0.05 uA), seq_ok (the pulse across an edge ran REG, ready
 * never rose, gclk still in every window).
 .include $ROOT/ip/wire_loads.sp
@@ -47,13 +48,15 @@ VEN en_s 0 pwl(0 0 2003.0n 0 2003.1n {vdd} 2013.0n {vdd} 2013.1n 0
 + 2151.25n 0 2151.35n {vdd} 2161.25n {vdd} 2161.35n 0)
 REN en_s en 1k
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
-+ vdd 0 devarc_seq_gl
+* the sequencer on its own source at vdd, so that its current reads apart from the macro's
+VVDL vdd_l 0 {vdd}
+XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_run_lvl s_kick s_det_en s_out_en ready fault
++ vdd_l 0 devarc_seq_gl
 CRDY ready 0 10f
 CFLT fault 0 10f
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_run_lvl s_kick s_det_en s_out_en ready_a devarc
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
@@ -62,7 +65,7 @@ XLN2 dn2 outn vdd_div 0 sg13g2_inv_2
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(VVDDA) i(VVDD) v(en) v(ready) v(s_reg_en) v(xseq.gclk)
+save v(vdd) i(VVDDA) i(VVDD) i(VVDL) v(en) v(ready) v(s_reg_en) v(xseq.gclk)
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
@@ -70,26 +73,31 @@ altermod xdut.xc.xvar2:dsubw tlevc=1
 * stretch with the default maximum step
 tran 10p 3500n 0 1n
 let vh = v(vdd)[0] / 2
-foreach m ia1 id1 ia3 id3 ia4 id4 g1 g3 g4 o3 o3r
+foreach m ia1 id1 il1 ia3 id3 il3 ia4 id4 il4 g1 g3 g4 o3 o3r
   let $m = -1
 end
 meas tran ia1 avg i(VVDDA) from=1500n to=2000n
 meas tran id1 avg i(VVDD)  from=1500n to=2000n
+meas tran il1 avg i(VVDL)  from=1500n to=2000n
 meas tran ia3 avg i(VVDDA) from=2468.75n to=2968.75n
 meas tran id3 avg i(VVDD)  from=2468.75n to=2968.75n
+meas tran il3 avg i(VVDL)  from=2468.75n to=2968.75n
 meas tran ia4 avg i(VVDDA) from=3000n to=3500n
 meas tran id4 avg i(VVDD)  from=3000n to=3500n
+meas tran il4 avg i(VVDL)  from=3000n to=3500n
 meas tran g1      max v(xseq.gclk) from=1500n to=2000n
 meas tran g3      max v(xseq.gclk) from=2468.75n to=2968.75n
 meas tran g4      max v(xseq.gclk) from=3000n to=3500n
 meas tran o3      max v(s_reg_en) from=2000n to=3500n
 meas tran o3r     max v(ready) from=2000n to=3500n
 * the sources' currents are negative when they deliver
-let i_total_ua = -(ia1 + id1) * 1e6
-let i_after_pulse_ua = -(ia3 + id3) * 1e6
-let i_noclk_ua = -(ia4 + id4) * 1e6
+let i_total_ua = -(ia1 + id1 + il1) * 1e6
+let i_analog_ua = -(ia1 + id1) * 1e6
+let i_logic_ua = -il1 * 1e6
+let i_after_pulse_ua = -(ia3 + id3 + il3) * 1e6
+let i_noclk_ua = -(ia4 + id4 + il4) * 1e6
 let ok = 1
-if (ia1 eq -1) or (ia3 eq -1) or (ia4 eq -1)
+if (ia1 eq -1) or (id1 eq -1) or (il1 eq -1) or (ia3 eq -1) or (id3 eq -1) or (il3 eq -1) or (ia4 eq -1) or (id4 eq -1) or (il4 eq -1)
   let ok = 0
   echo "pdown: a current window was not measured"
 end
@@ -105,6 +113,8 @@ let d1 = abs(i_total_ua - i_noclk_ua)
 let d3 = abs(i_after_pulse_ua - i_noclk_ua)
 let di_clk_ua = (d1 gt d3)*d1 + (d1 le d3)*d3
 echo "i_total_ua = $&i_total_ua"
+echo "i_analog_ua = $&i_analog_ua"
+echo "i_logic_ua = $&i_logic_ua"
 echo "i_after_pulse_ua = $&i_after_pulse_ua"
 echo "i_noclk_ua = $&i_noclk_ua"
 echo "di_clk_ua = $&di_clk_ua"

@@ -1,80 +1,123 @@
-pdown_run: power-down current of the Devarc macro after a full wake-up and shutdown, gate-level sequencer as kit-cell transistors
-* The whole macro as transistors with the sequencer as its yosys netlist of kit cells
-* (build/seq/devarc_seq_gl.sp, `make seq-gl`), on the macro's vdd (DR-5). Run at fast
-* (ff, 1.32/1.98 V, 85 C) for the powerdown_current row.
-* Stimulus as in pdown (clk32 through 50 ohm with 100 ps edges, ibias running, code 4,
-* vtune vdd/2): rst_n pulse at the start; en high 100.3-800.3 ns, a full wake-up to RUN
-* (the core oscillates), then low: STOP, OFF, clock stopped by the sequencer itself.
-* Prints i_after_run_ua (vdda + vdd, 1218.75-1718.75 ns, 16 clk32 periods well after
-* OFF), t_ready_ns (en to ready), seq_ok (ready rose and fell, gclk still in the window).
-.include $ROOT/ip/wire_loads.sp
-.include $ROOT/ip/devarc_reg.sp
-.include $ROOT/ip/devarc.sp
+pdown_run: the gate-level sequencer as kit-cell transistors through a full wake-up and shutdown, then power-down with clk32 running
 .include $ROOT/build/seq/devarc_seq_gl.sp
-.param code=4 vt={vdd/2} tck=31.25n
-.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
+.param tck=31.25n
 
-VVDDA vdda 0 {vdda}
-VVDD vdd 0 {vdd}
-VVDV vdd_div 0 {vdd}
-IBIAS ibias 0 20u
-RBIAS ibias 0 10meg
-VVT vt_s 0 {vt}
-RVT vt_s vtune 10k
-VC0 c0_s 0 {b0*vdd}
-RC0 c0_s code0 1k
-VC1 c1_s 0 {b1*vdd}
-RC1 c1_s code1 1k
-VC2 c2_s 0 {b2*vdd}
-RC2 c2_s code2 1k
+* the logic alone on VLOG; loads and the ready_a driver on a bench supply
+VLOG vlog 0 {vdd}
+VLD vld 0 {vdd}
 
-VCLK clk_s 0 pulse(0 {vdd} 0 100p 100p 15.525n {tck} 56)
+VCLK clk_s 0 pulse(0 {vdd} 0 100p 100p 15.525n {tck})
 RCLK clk_s clk32 50
 VRST rst_s 0 pwl(0 0 20n 0 20.1n {vdd})
 RRST rst_s rst_n 1k
-VEN en_s 0 pwl(0 0 100.3n 0 100.4n {vdd} 800.3n {vdd} 800.4n 0)
+VEN en_s 0 pwl(0 0 100.3n 0 100.4n {vdd} 900.3n {vdd} 900.4n 0)
 REN en_s en 1k
+* ready_a: the comparator's kit cell, high 60 ns after det_en (kick and start 20, detect 40)
+* and low again after det_en falls
+VRA ra_s 0 pwl(0 0 466n 0 466.1n {vdd} 1000n {vdd} 1000.1n 0)
+XRA ready_a ra_s vld 0 sg13g2_buf_1
+CRA ready_a 0 3f
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
-+ vdd 0 devarc_seq_gl
+XSEQ clk32 rst_n en ready_a reg_en fast_en run_lvl kick det_en out_en ready fault vlog 0
++ devarc_seq_gl
+* loads as in the macro: its kit drivers (outputs on 10 fF wires); ready and fault 10 fF
+XDRE b_re reg_en vld 0 sg13g2_buf_1
+XDFE b_fe fast_en vld 0 sg13g2_buf_1
+XDRL b_rl run_lvl vld 0 sg13g2_buf_1
+XDKI b_ki kick vld 0 sg13g2_buf_1
+XDDE b_de det_en vld 0 sg13g2_buf_2
+XDOE b_oe out_en vld 0 sg13g2_buf_1
+CBRE b_re 0 10f
+CBFE b_fe 0 10f
+CBRL b_rl 0 10f
+CBKI b_ki 0 10f
+CBDE b_de 0 10f
+CBOE b_oe 0 10f
 CRDY ready 0 10f
 CFLT fault 0 10f
-XL tankp tankn devarc_ind
-XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
-XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
-XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
-XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
-XLN2 dn2 outn vdd_div 0 sg13g2_inv_2
 
-.option method=trap reltol=1e-4
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(VVDDA) i(VVDD) v(en) v(ready) v(s_reg_en) v(xseq.gclk)
-* kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
-altermod xdut.xc.xvar1:dsubw tlevc=1
-altermod xdut.xc.xvar2:dsubw tlevc=1
-* trapezoidal, tmax 20 ps: the oscillation only has to run (its figures are top's); the
-* default maximum step stops the kit cells at a clk32 edge after a quiet stretch
-tran 10p 1718.75n 0 20p
-let vh = v(vdd)[0] / 2
-foreach m ia2 id2 t_en t_rdy t_rdyf g2
+save v(vlog) i(VLOG) v(en) v(ready_a) v(reg_en) v(fast_en) v(run_lvl) v(kick) v(det_en) v(out_en) v(ready) v(fault) v(xseq.gclk)
+* tmax 1 ns: the default stops the kit cells at a clk32 edge after a quiet stretch (200 ps
+* gives the same figures within 0.2 % in 1.5 times the time)
+tran 10p 1648.4375n 0 1n
+let vh = v(vlog)[0] / 2
+let tc = 31.25e-9
+let near = 0.3e-9
+* a failed meas keeps its old value
+foreach m ir iw io1 io2 gmax fmax t_en t_reg t_det t_kickf t_lvl t_rdy t_out t_fastf t_enf t_rdyf t_detf t_lvlf t_regf
   let $m = -1
 end
-meas tran ia2 avg i(VVDDA) from=1218.75n to=1718.75n
-meas tran id2 avg i(VVDD)  from=1218.75n to=1718.75n
+* windows start in the low phase of clk32 and hold whole periods
+meas tran ir   avg i(VLOG) from=648.4375n to=898.4375n
+meas tran iw   integ i(VLOG) from=85.9375n to=617.1875n
+meas tran io1  avg i(VLOG) from=1148.4375n to=1398.4375n
+meas tran io2  avg i(VLOG) from=1398.4375n to=1648.4375n
+meas tran gmax max v(xseq.gclk) from=1148.4375n to=1648.4375n
+meas tran fmax max v(fault)
 meas tran t_en    when v(en)=$&vh rise=1
+meas tran t_reg   when v(reg_en)=$&vh rise=1
+meas tran t_det   when v(det_en)=$&vh rise=1
+meas tran t_kickf when v(kick)=$&vh fall=1
+meas tran t_lvl   when v(run_lvl)=$&vh rise=1
 meas tran t_rdy   when v(ready)=$&vh rise=1
+meas tran t_out   when v(out_en)=$&vh rise=1
+meas tran t_fastf when v(fast_en)=$&vh fall=1
+meas tran t_enf   when v(en)=$&vh fall=1
 meas tran t_rdyf  when v(ready)=$&vh fall=1
-meas tran g2      max v(xseq.gclk) from=1218.75n to=1718.75n
-let i_after_run_ua = -(ia2 + id2) * 1e6
+meas tran t_detf  when v(det_en)=$&vh fall=1
+meas tran t_lvlf  when v(run_lvl)=$&vh fall=1
+meas tran t_regf  when v(reg_en)=$&vh fall=1
 let ok = 1
-if (ia2 eq -1) or (t_rdy lt 0) or (t_rdyf lt t_rdy) or (g2 gt vh) or (g2 lt -0.9)
-  let ok = 0
-  echo "pdown_run: no full run, or gclk toggled after it"
+foreach m t_en t_reg t_det t_kickf t_lvl t_rdy t_out t_fastf t_enf t_rdyf t_detf t_lvlf t_regf gmax fmax
+  if $m < 0
+    let ok = 0
+    echo "pdown_run: $m not measured"
+  end
 end
+if (ir eq -1) or (iw eq -1) or (io1 eq -1) or (io2 eq -1)
+  let ok = 0
+  echo "pdown_run: a current window was not measured"
+end
+* the run: REG 8 cycles, kick one, SETTLE 2, shutdown one edge apart
+if abs(t_det - t_reg - 8 * tc) > near
+  let ok = 0
+  echo "pdown_run: REG is not 8 cycles"
+end
+if abs(t_kickf - t_det - tc) > near
+  let ok = 0
+  echo "pdown_run: kick is not one cycle"
+end
+if (abs(t_rdy - t_lvl - 2 * tc) > near) or (abs(t_out - t_rdy) > near) or (abs(t_fastf - t_rdy) > near)
+  let ok = 0
+  echo "pdown_run: SETTLE is not 2 cycles, or out_en, ready and fast_en apart"
+end
+if (t_rdy gt 617.1875e-9) or (t_rdyf lt t_enf) or (abs(t_detf - t_rdyf - tc) > near)
+  let ok = 0
+  echo "pdown_run: ready late, or the shutdown out of order"
+end
+if (abs(t_lvlf - t_detf) > near) or (abs(t_regf - t_detf - tc) > near)
+  let ok = 0
+  echo "pdown_run: run_lvl not with det_en, or reg_en not one cycle later"
+end
+if (fmax gt vh) or (gmax gt vh)
+  let ok = 0
+  echo "pdown_run: fault rose, or gclk toggled in power-down"
+end
+* the logic's own source: after the run (16 periods; di_off_ua, its two halves apart), in RUN
+* (8 periods) and over the wake-up; the sources' currents are negative when they deliver
+let i_logic_off_ua = -(io1 + io2) / 2 * 1e6
+let di_off_ua = abs(io1 - io2) * 1e6
+let p_run_mw = -ir * v(vlog)[0] * 1e3
+let e_wake_pj = -iw * v(vlog)[0] * 1e12
 let t_ready_ns = (t_rdy - t_en) * 1e9
-echo "i_after_run_ua = $&i_after_run_ua"
+echo "i_logic_off_ua = $&i_logic_off_ua"
+echo "di_off_ua = $&di_off_ua"
+echo "p_run_mw = $&p_run_mw"
+echo "e_wake_pj = $&e_wake_pj"
 echo "t_ready_ns = $&t_ready_ns"
 echo "seq_ok = $&ok"
 .endc
+.end

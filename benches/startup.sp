@@ -9,16 +9,19 @@ startup: regulator, replica and buffers from a dead start
 * divider's input stage (two sg13g2_inv_2 and 5 fF) with out_en low.
 * Prints:
 *   t_vcore_ns   from reg_en rising (vdd/2 at the devarc_reg pin) until vcore is
-*                within 20 mV both of vrep at that time and of vrep's final value,
-*                and stays there to the end of the run
+*                within 20 mV both of the start-up replica vrs (the amplifier's
+*                reference in REG) at that time and of its final value, and stays there
+*   t_vfil_ns    from reg_en rising until the running level's filter node is within
+*                2 mV of the running replica's final value and stays: the reference that SETTLE
+*                switches to must be ready by then (REG and CORE, 300 ns or more)
 *   t_buffer_ns  from buf_en rising until each buffer's self-bias node xbN.g1 is
 *                within 5 % of its final value and stays; the later of the two.
 *                The core may start by itself once vcore is up (its kick device
 *                makes it asymmetric), so g1 carries the tank signal: its mean
 *                level is read through a measurement low-pass (below).
-*   vcore_max_v  the highest vcore in the whole run (DR-1: it settles at vrep and
+*   vcore_max_v  the highest vcore in the whole run (DR-1: it settles at vrs and
 *                never runs towards vdda)
-*   vrep_v, vcore_v  final values
+*   vrs_v, vrr_v, vcore_v  final values
 * The kit's hv varactor diode needs tlevc = 1 above about 60 C (see ldo_loop.sp).
 .include $ROOT/ip/devarc_reg.sp
 .param ten=120n tstop=470n
@@ -42,11 +45,11 @@ Voe oe_s 0 0
 Roe oe_s oe_a 1k
 Xboe out_en oe_a vdd 0 sg13g2_buf_1
 
-XR vdda vdd 0 ibias reg_en fast_en vcore ib_det ib_comp devarc_reg
+XR vdda vdd 0 ibias reg_en fast_en 0 vcore ib_det ib_comp devarc_reg
 XPD ib_det ib_det vdd vdd sg13_lv_pmos w=1u l=1u
 XPC ib_comp ib_comp vdd vdd sg13_lv_pmos w=1u l=1u
 
-XC tp tn vcore vt c0 c1 c2 kick vdd 0 devarc_core
+XC tp tn vcore vt c0 c1 c2 kick 0 devarc_core
 XL tp tn devarc_ind
 Rt vt vt_s 10k
 Vt vt_s 0 0.6
@@ -85,26 +88,35 @@ Cg2b m2c 0 1p
 set num_threads=1
 altermod xc.xvar1:dsubw tlevc=1
 altermod xc.xvar2:dsubw tlevc=1
-save v(vcore) v(xr.xk.vrep) v(xr.xk.vg) v(xr.xk.vref) v(reg_en) v(buf_en) v(m1c) v(m2c) v(vdda) v(tp) v(tn)
+save v(vcore) v(xr.xk.vrs) v(xr.xk.vrr) v(xr.xk.xrf.vfil) v(xr.xk.vg) v(xr.xk.vref) v(reg_en) v(buf_en) v(m1c) v(m2c) v(vdda) v(tp) v(tn)
 tran 20p 470n
 meas tran t_re when v(reg_en)=vhalf rise=1
 meas tran t_be when v(buf_en)=vhalf rise=1
 meas tran vcore_max_v max v(vcore)
 meas tran vcore_v find v(vcore) at=470n
-meas tran vrep_v find v(xr.xk.vrep) at=470n
+meas tran vrs_v find v(xr.xk.vrs) at=470n
+meas tran vrr_v find v(xr.xk.vrr) at=470n
 meas tran g1a_end find v(m1c) at=470n
 meas tran g1b_end find v(m2c) at=470n
-let e1 = abs(v(vcore) - v(xr.xk.vrep))
-let e2 = abs(v(vcore) - vrep_v)
+let e1 = abs(v(vcore) - v(xr.xk.vrs))
+let e2 = abs(v(vcore) - vrs_v)
+let e3 = abs(v(xr.xk.xrf.vfil) - vrr_v)
 let b1 = abs(v(m1c) - g1a_end)/g1a_end
 let b2 = abs(v(m2c) - g1b_end)/g1b_end
 meas tran te1 when e1=0.02 cross=last
 meas tran te2 when e2=0.02 cross=last
+meas tran tf3 when e3=0.002 cross=last
 meas tran tb1 when b1=0.05 cross=last
 meas tran tb2 when b2=0.05 cross=last
 let t_vcore_ns = (max(te1,te2) - t_re)*1e9
 let t_buffer_ns = (max(tb1,tb2) - t_be)*1e9
 echo "t_vcore_ns = $&t_vcore_ns"
 echo "t_buffer_ns = $&t_buffer_ns"
+let t_vfil_ns = (tf3 - t_re)*1e9
+echo "t_vfil_ns = $&t_vfil_ns"
+echo "vcore_max_v = $&vcore_max_v"
+echo "vrs_v = $&vrs_v"
+echo "vrr_v = $&vrr_v"
+echo "vcore_v = $&vcore_v"
 .endc
 .end

@@ -10,11 +10,11 @@ top: the Devarc macro woken by its sequencer (Icarus in d_cosim) at code 4, mid 
 *   t_on_ns          en (vdd/2) to out_en at the buffers (vdd/2): enable to ungated output
 *   amp_err_pct      |A(ungating) - A(final)| / A(final): A is tankp - tankn peak-to-peak
 *                    over 2 ns after ungating, against the last 10 ns
-*   f_out_ghz        frequency at outp, 20 rising edges in the last 10 ns (of 600 ns)
+*   f_out_ghz        frequency at outp, 20 rising edges in the last 10 ns (of 640 ns)
 *   out_swing_pct    the smaller of outp's and outn's peak-to-peak in the last 10 ns, % of vdd
 *   p_total_mw       vdda and vdd power of the macro averaged over the last 20 ns (RUN);
-*                    the sequencer runs in Icarus and draws nothing here (its gate-level
-*                    idle current is in pdown)
+*                    the sequencer runs in Icarus and draws nothing here: its running power
+*                    as kit-cell transistors is pdown_run's, added by a goal
 *   i_vdda_osc_ma    vdda current in RUN: the oscillating core plus about 0.1 mA of bias,
 *                    replica and amplifier (DR-3)
 *   t_start_ns       the kick (vdd/2 at the core) to the start of the first 1 ns window
@@ -50,11 +50,11 @@ RRST rst_s rst_n 1k
 VEN en_s 0 pwl(0 0 20n 0 20.1n {vdd})
 REN en_s en 1k
 
-XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_kick s_det_en s_out_en ready fault
+XSEQ clk32 rst_n en ready_a s_reg_en s_fast_en s_run_lvl s_kick s_det_en s_out_en ready fault
 + vdd_l 0 devarc_seq_ds
 XL tankp tankn devarc_ind
 XDUT vdda vdd 0 ibias vtune code0 code1 code2 tankp tankn outp outn
-+ s_reg_en s_fast_en s_kick s_det_en s_out_en ready_a devarc
++ s_reg_en s_fast_en s_run_lvl s_kick s_det_en s_out_en ready_a devarc
 XLP1 dp1 outp vdd_div 0 sg13g2_inv_2
 XLP2 dp2 outp vdd_div 0 sg13g2_inv_2
 XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
@@ -67,12 +67,15 @@ set num_threads=1
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
 altermod xdut.xc.xvar1:dsubw tlevc=1
 altermod xdut.xc.xvar2:dsubw tlevc=1
-tran 5p 600n 0 5p
+* steps under 20 ps, set by the truncation error: the core rests for the first 350 ns,
+* where a fixed 5 ps step cost most of the run; oscillating, the steps fall to a few ps
+* (f within 0.1 % of a fixed 5 ps step, swing bench at typical)
+tran 5p 640n 0 20p
 let vdd = v(vdd)[0]
 let vdda = v(vdda)[0]
 let vh = vdd/2
 let vd = v(tankp)-v(tankn)
-let tend = 600e-9
+let tend = 640e-9
 meas tran t_en when v(en)=$&vh rise=1
 meas tran t_oe when v(xdut.out_en)=$&vh rise=1
 meas tran t_rdy when v(ready)=$&vh rise=1

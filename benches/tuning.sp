@@ -1,7 +1,8 @@
 tuning: band coverage of the Devarc macro, codes 0-7 at both ends of vtune
-* The macro as transistors, no sequencer, as in swing. For each code the
-* oscillation starts from the regulated DC point with a kick at 1 ns; the frequency is
-* taken from 20 rising zero crossings of tankp - tankn after 11 ns. vtune low (0.2 V)
+* The macro as transistors, no sequencer, as in swing: for each code the oscillation
+* starts at the start-up level with a kick at 1 ns, steps to the running level at 6 ns and
+* runs from 15 ns (benches/devarc_fixture.inc); the frequency is taken from 16 periods of
+* tankp - tankn after 32 ns. vtune low (0.2 V)
 * puts the varactor's gates furthest above its well: most capacitance, lowest
 * frequency; vtune high (vdd - 0.2 V): least.
 * Prints f_min_ghz (code 7, vtune low), f_max_ghz (code 0, vtune high), for each
@@ -26,11 +27,11 @@ foreach k 0 1 2 3 4 5 6 7
 *   kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
     altermod xdut.xc.xvar1:dsubw tlevc=1
     altermod xdut.xc.xvar2:dsubw tlevc=1
-    tran 5p 22n
+    tran 5p 42n
     let vd = v(tankp)-v(tankn)
-    meas tran ta when vd=0 rise=1 from=11n
-    meas tran tb when vd=0 rise=21 from=11n
-    let f = 20/(tb-ta)/1e9
+    meas tran ta when vd=0 rise=1 from=32n
+    meas tran tb when vd=0 rise=17 from=32n
+    let f = 16/(tb-ta)/1e9
     if $side = 0
       let const.flo[$k] = f
     else

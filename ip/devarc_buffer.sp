@@ -1,19 +1,4 @@
-* devarc_buffer: tank-side output buffer of Devarc (one instance a tank side).
-* Ports: in      tank node (DC about vcore/2, 0.25 V peak or more, 2.17-2.5 GHz)
-*        out     vdd-level clock to the divider's input stage; held low while out_en is low
-*        buf_en  vdd logic, high: the amplifying stages are powered (det_en, raised at CORE)
-*        out_en  vdd logic, high: output ungated (raised at RUN)
-*        vdd vss logic rail, ground
-* The tank drives inv1 through a MIM coupling capacitor; a kit-resistor feedback holds
-* inv1 at its own trip point. inv2 (two stages, a taper) squares the signal, a NAND
-* with out_en gates it and an output inverter drives the divider's input stage.
-* A PMOS header powers inv1 and inv2 from buf_en; the NAND and the output inverter
-* stay on vdd and hold out low while out_en is low, whatever inv2's output does.
-* Sizes from a sweep at tt 27 C and ss -40 C (1.08 V, 0.25 V peak input at 2.5 GHz,
-* the weakest case) against the 0.25 mW a side budget at tt; benches/buffer.sp was run
-* at typical, slow, fast, slow at 85 C and fast at -40 C: 0.24 mW a side at tt and
-* 2.44 GHz, input 6-19 fF, output 98-108 % of vdd peak to peak, 70 nA for two buffers
-* powered down at ff 85 C.
+* devarc_buffer: AC-coupled self-biased inverter buffer from one tank node to the divider input, gated
 .subckt devarc_buffer in out buf_en out_en vdd vss
 
 * enable inverter, always on vdd: minimum size, it only drives the header's gate

@@ -1,23 +1,4 @@
-* devarc_comp: ready comparator of Devarc, continuous time, with hysteresis.
-* Ports: inp inn  vpk and vrf from devarc_peakdet (0.08-0.9 V)
-*        out      ready_a, vdd logic, high when inp > inn; low while en is low
-*        en       vdd logic, high: comparator biased (det_en)
-*        ib       about 5 uA sunk from this port by the regulator's bias (zero in
-*                 power-down)
-*        vdd vss  logic rail, ground
-* PMOS input pair (with no signal the inputs sit 0.08-0.31 V above vss), NMOS diode
-* loads with a cross-coupled NMOS pair of 1.2 times their width: positive feedback that
-* gives about +-n*Vt*ln(1.2) of hysteresis in weak inversion; simulated, the rising trip
-* is at inp - inn = +14 mV at tt 27 C (ramp of 0.64 mV/ns, so it includes the delay). A ratio
-* of 1.5 gave +26 mV, too close to the detector's no-signal offset. A mirror stage
-* turns the two load currents into one node x (high while inp < inn), and a NOR with
-* en_b gives out.
-* The threshold itself is the detector's offset I*Rthr (vrf - vpk = 35 mV at no signal);
-* the comparator trips near vpk = vrf and adds its hysteresis: ready_a rises at a tank
-* amplitude of 107-156 mV a side over the corners and crossings (benches/detect.sp) and
-* falls again about 20-25 ns after the signal stops.
-* Power-down: tail and second stage off through the mirror's gate line; x is pulled to
-* vdd, so that out stays low while the comparator wakes up.
+* devarc_comp: continuous-time ready comparator with hysteresis
 .subckt devarc_comp inp inn out en ib vdd vss
 
 * enable inverter, minimum size

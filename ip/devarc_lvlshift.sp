@@ -1,11 +1,4 @@
-* devarc_lvlshift: one enable from the vdd domain (1.08-1.32 V) to the vdda
-* domain (1.62-1.98 V). One instance a signal.
-* Ports: in    vdd-level logic input (a kit cell drives it)
-*        out   vdda-level copy of in
-*        outb  vdda-level complement of in
-*        vdd vdda vss
-* Cross-coupled sg13_hv PMOS loads with sg13_hv NMOS pull-downs; no static
-* current in either state (the power-down budget counts it).
+* devarc_lvlshift: one enable from the vdd domain to the vdda domain, no static current
 .subckt devarc_lvlshift in out outb vdd vdda vss
 
 * input complement on vdd (lv, minimum size: it drives one hv gate)

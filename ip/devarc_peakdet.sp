@@ -1,34 +1,4 @@
-* devarc_peakdet: tank peak detector of Devarc.
-* Ports: tankp tankn  tank nodes (DC at the tank's mid level, about vcore/2; peaks up to
-*                     1.2 V at slow and cold, above a 1.08 V vdd)
-*        vpk          rectified tank peak: max(tankp, tankn) through a source follower,
-*                     less the threshold offset I*Rthr (about 35 mV)
-*        vrf          matched no-signal reference: the tank's mid level through the same
-*                     follower, without the offset
-*        det_en       vdd logic, high: detector biased
-*        ib           about 5 uA sunk from this port by the regulator's bias (zero in
-*                     power-down); a diode-connected PMOS here mirrors it
-*        vdd vss      logic rail, ground
-* Signal branch: followers MA, MB (drains at vdd through a header, gates on the tank)
-* share source vs and hold capacitor CH; vs reaches vpk through Rthr, and the sink
-* draws I = 2 uA.
-* Reference branch: two followers of the same size, gates at vmid (the tank's mean, taken
-* through two rhigh resistors from the tank nodes, so it tracks vcore/2), source vrf with
-* its own capacitor, then the same Rthr and the same sink. Both branches are equal in every
-* device, so at no signal vrf - vpk = I*Rthr (about 35 mV). With a tank amplitude A the
-* followers conduct at the peaks only and vs rises by Vt*ln(I0(A/(n*Vt))) (weak inversion:
-* the average follower current stays I), so vpk crosses vrf at A of about 120 mV at tt
-* 27 C, half of the smallest final amplitude (0.25 V peak a side); the comparator's
-* hysteresis puts ready_a at 107-156 mV over the corners and crossings (bench).
-* Headroom: the lv NMOS followers run in weak inversion at 1 uA each, so with no signal
-* vrf sits 0.12-0.31 V above vss for a mid level of 0.375-0.6 V and the sinks' drains
-* 0.09-0.26 V (benches/detect.sp, three corners and both crossings; the lowest at ff
-* -40 C, where the sinks near the edge of saturation, both branches alike). A gate 1.2 V
-* above vss with the drain at vdd = 1.08 V gives the followers under 0.2 V gate-to-drain:
-* no device is stressed.
-* Power-down (det_en low): the mirror's gate line goes to vdd, the sinks' gate to vss, a
-* header cuts the followers' drains and vpk and vrf are held at vss; nothing conducts but
-* leakage, also while the tank already sits at its mid level.
+* devarc_peakdet: tank peak detector with a matched no-signal reference branch
 .subckt devarc_peakdet tankp tankn vpk vrf det_en ib vdd vss
 
 * enable inverter, minimum size

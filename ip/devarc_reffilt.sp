@@ -1,23 +1,24 @@
-* devarc_reffilt: low-pass between the replica and the error amplifier's
-* reference input. It filters the replica's noise (corner about 100 kHz) and is
-* bypassed while fast is high, so that the wake-up is not slowed.
-* Ports: vin   from the replica (vrep)
-*        vout  to the error amplifier (vref)
-*        fast, fast_b  vdda-level bypass control (high, low: bypassed)
-*        vdda vss
-.subckt devarc_reffilt vin vout fast fast_b vdda vss
+* devarc_reffilt: reference low-pass of the running level, and the amplifier's reference select
+.subckt devarc_reffilt vrr vrs vref fast fast_b lvl lvl_b vdda vss
 
-* R: rppd 0.5u x 510u, about 1020 squares x 260 ohm = 265 kohm (typical); its
-* thermal noise, 66 nV/rtHz, is divided by 10 at 1 MHz by the pole itself.
-XR vin vout vss rppd w=0.5u l=510u
-* C: cap_cmim 63u x 63u, about 6.0 pF; 1/(2 pi 265k 6.0p) = 100 kHz
-XC vout vss cap_cmim w=63u l=63u
+* low-pass of the running replica, corner about 26 kHz
+* rhigh 0.5 x 368 um, about 1 Mohm; cap_cmim 63 x 63 um, about 6.0 pF. The resistor's own
+* noise at 1 MHz, sqrt(4kT/R)/(2 pi f C), is 3.4 nV/rtHz (265 kohm rppd gave 6.0, .noise)
+XR vrr vfil vss rhigh w=0.5u l=368u
+XC vfil vss cap_cmim w=63u l=63u
 
-* bypass: hv transmission gate. The NMOS conducts at fast-hot (vref 0.8 V, gate
-* 1.98 V), the PMOS at slow-cold (vref 1.2 V, gate at 0); at 1.0-1.2 V the NMOS
-* (body at vss) is weak, so the PMOS is the wide one; at slow-cold both are weak
-* while vref is low, which sets the width: the filter follows the replica within
-* tens of ns while bypassed. Wider would put more charge on vref when it opens.
-XSN vin fast   vout vss  sg13_hv_nmos w=20u l=0.45u ng=2
-XSP vin fast_b vout vdda sg13_hv_pmos w=60u l=0.45u ng=6
+* bypass while fast: the capacitor follows the running replica from REG on
+* hv transmission gate: the NMOS conducts at fast-hot (0.8 V, gate 1.98 V), the PMOS at
+* slow-cold (1.1 V, gate at 0). Equal widths: their overlap charges cancel when the gate opens
+* (60u PMOS against 20u NMOS left the capacitor 6.5 mV above the replica)
+XSN vrr fast   vfil vss  sg13_hv_nmos w=30u l=0.45u ng=3
+XSP vrr fast_b vfil vdda sg13_hv_pmos w=30u l=0.45u ng=3
+
+* reference select: the start-up replica while lvl is low, the filtered running level after
+* the running gate's channel is in series with the amplifier's input, after the filter: its
+* thermal noise reaches vcore whole, so it is wide (2u gave 12 nV/rtHz at 1 MHz, .noise)
+XS1N vrs lvl_b vref vss  sg13_hv_nmos w=2u l=0.45u
+XS1P vrs lvl   vref vdda sg13_hv_pmos w=6u l=0.45u
+XS2N vfil lvl   vref vss  sg13_hv_nmos w=24u l=0.45u ng=2
+XS2P vfil lvl_b vref vdda sg13_hv_pmos w=24u l=0.45u ng=2
 .ends devarc_reffilt

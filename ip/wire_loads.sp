@@ -2,22 +2,19 @@
 * (to vss), for schematic simulation. A block's nets leave this list once the block
 * is drawn and its extraction carries them. Plain capacitors: they stand for metal,
 * not for a device the kit offers.
-* Estimates: tank routes on thick metal from the core to the inductor pins and the
-* buffer/detector taps, about 150 um each side at ~0.2 fF/um plus taps: 40 fF a side;
-* core supply strap 100 fF; enables and codes across the macro, ~100 um each: 10 fF;
-* local signal nets 3-5 fF.
+* The core is drawn: its own wiring of tankp tankn vcore vtune code0-2 kick comes from its
+* extraction. What lies outside the core stays estimated here: the tank routes from the core's
+* pins to the inductor pins and the buffer and detector taps, about 100 um a side on thick
+* metal at ~0.2 fF/um plus taps: 25 fF a side; vcore from the pass and Cdec to the core: 50 fF.
+* Enables across the macro, ~100 um each: 10 fF; local signal nets 3-5 fF.
 .subckt devarc_wires tankp tankn vcore vtune code0 code1 code2 kick reg_en fast_en
-+ det_en out_en outp outn vpk vrf ready_a vss
-CWTP tankp vss 40f
-CWTN tankn vss 40f
-CWVC vcore vss 100f
-CWVT vtune vss 20f
-CWC0 code0 vss 10f
-CWC1 code1 vss 10f
-CWC2 code2 vss 10f
-CWK kick vss 10f
++ run_lvl det_en out_en outp outn vpk vrf ready_a vss
+CWTP tankp vss 25f
+CWTN tankn vss 25f
+CWVC vcore vss 50f
 CWRE reg_en vss 10f
 CWFE fast_en vss 10f
+CWRL run_lvl vss 10f
 CWDE det_en vss 10f
 CWOE out_en vss 10f
 CWOP outp vss 5f

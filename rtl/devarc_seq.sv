@@ -1,44 +1,9 @@
 `timescale 1ns / 1ps
-// devarc_seq: power-up sequencer of the Devarc oscillator macro (architecture.md, section 3).
-//
-//   OFF    all outputs low, gated clock stopped
-//   REG    reg_en, fast_en                                  N_REG cycles
-//   CORE   reg_en, fast_en, det_en, kick (first cycle only)
-//                                                            until ready_a (synchronised);
-//                                                            FAULT after N_TO cycles
-//   SETTLE reg_en, fast_en, det_en                           N_SET cycles
-//   RUN    reg_en, det_en, out_en, ready                     until en low
-//   STOP   det_en low, then reg_en low (out_en, ready already low); N_STOP cycles -> OFF
-//          (with N_STOP = 3 the last STOP cycle has every output low)
-//   FAULT  reg_en, det_en, fault (output gated)              until en low -> STOP
-
-//
-// DR-8: a synchronised en low sends REG, CORE, SETTLE, RUN and FAULT to STOP at once. out_en
-// and ready are registered from (next state is RUN) & en_s1, i.e. from the value that en_s takes
-// on the same edge, so they are high only while the synchronised en is. STOP always runs to OFF;
-// an en that is high again then restarts from OFF.
-// Every output is the Q of a flop (no glitches). rst_n is asynchronous and active low.
-//
-// Clock gating (DR-5). clk32 runs in power-down, so it meets one kit gate at the pin (u_pin_gate,
-// clk32 on A, the top NMOS of the AND3's stack; with C low nothing inside it moves but the gate
-// charge). Everything else, the en synchroniser included, runs on the gated clock gclk. The gate
-// is enabled while clk_off is low:
-//   - set: clk_off (and en_seen_n) are cleared asynchronously while en is high or rst_n is low,
-//     so an en pulse at any phase, even one that lies between two clk32 edges, starts the clock;
-//   - clear: clk_off is clocked on the falling edge of gclk only, so the clock stops only while
-//     clk32 is low and no gated pulse is cut short; it rises only if the state is OFF, en is low
-//     (else the flop is held in reset), both en synchroniser flops are low, the ready_a flops
-//     are low, and en_seen_n is already high, i.e. en stayed low since the previous falling
-//     edge. The en_seen_n condition makes a release of the asynchronous clear near a falling
-//     edge harmless: the flop that may go metastable is en_seen_n (D = 1), never clk_off.
-//   - An en rising while clk32 is high gives gclk a shortened first pulse; on that edge only the
-//     first synchroniser flop can change (OFF with en_s low holds every other D at its Q).
-//   - rst_n also blocks the gate, so the clock is stopped while reset is held.
-// In OFF with the clock stopped no flop and no gate behind the pin gate toggles.
+// devarc_seq: power-up sequencer of the Devarc oscillator macro
 module devarc_seq #(
   parameter int N_REG  = 8,   // REG cycles: the regulator settles in 214 ns at slow (startup)
   parameter int N_TO   = 16,  // CORE cycles before FAULT
-  parameter int N_SET  = 2,   // SETTLE cycles after ready_a: the amplitude settles
+  parameter int N_SET  = 2,   // SETTLE cycles: vcore and the amplitude reach the running level
   parameter int N_STOP = 3    // STOP cycles (>= 2): det_en, then reg_en fall one cycle apart
 ) (
   input  logic clk32,
@@ -47,6 +12,7 @@ module devarc_seq #(
   input  logic ready_a,
   output logic reg_en,
   output logic fast_en,
+  output logic run_lvl,
   output logic kick,
   output logic det_en,
   output logic out_en,
@@ -73,7 +39,7 @@ module devarc_seq #(
   localparam logic [CW-1:0] C_SET  = CW'(N_SET - 1);
   localparam logic [CW-1:0] C_STOP = CW'(N_STOP - 1);
 
-  // ---- pin clock gate and its enable ---------------------------------------------------------
+  // pin clock gate
   (* keep *) logic gclk;   // gated clock; kept by name for the testbenches and the netlist
   logic clk_off;           // 1: clock stopped
   logic clk_on;
@@ -84,9 +50,11 @@ module devarc_seq #(
   assign clk_on = ~clk_off;
   assign arst_n = rst_n & ~en;
 
-  // the one kit gate on the free-running clock
+  // clk32 runs in power-down: the one gate on it; clk32 on A, the top of the NMOS stack
   sg13g2_and3_1 u_pin_gate (.X(gclk), .A(clk32), .B(rst_n), .C(clk_on));
 
+  // opens at once on en high or reset; closes only on a falling gclk edge, so no gated pulse is
+  // cut short; en_seen_n, not clk_off, takes a clear released near that edge
   always_ff @(negedge gclk or negedge arst_n) begin
     if (!arst_n) begin
       en_seen_n <= 1'b0;
@@ -97,7 +65,7 @@ module devarc_seq #(
     end
   end
 
-  // ---- synchronisers ---------------------------------------------------------------------------
+  // synchronisers
   logic en_s1, en_s;     // en, two flops
   logic rdy_s1, rdy_s;   // ready_a, two flops, held low while the detector is off
 
@@ -115,7 +83,7 @@ module devarc_seq #(
     end
   end
 
-  // ---- state machine ---------------------------------------------------------------------------
+  // state machine: an en_s low sends every state but OFF to STOP
   logic [2:0]    st, st_d;
   logic [CW-1:0] cnt, cnt_d;
 
@@ -143,9 +111,9 @@ module devarc_seq #(
   // the clock may stop: sampled on the falling edge, half a cycle after the flops moved
   assign idle = (st == S_OFF) & ~en_s1 & ~en_s & ~rdy_s1 & ~rdy_s;
 
-  // ---- registered outputs ------------------------------------------------------------------------
+  // registered outputs
   logic stop_d;
-  logic reg_en_d, fast_en_d, kick_d, det_en_d, run_d, fault_d;
+  logic reg_en_d, fast_en_d, run_lvl_d, kick_d, det_en_d, run_d, fault_d;
 
   always_comb begin
     stop_d    = (st_d == S_STOP);
@@ -154,9 +122,11 @@ module devarc_seq #(
     reg_en_d  = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN)
               | (st_d == S_FAULT) | (stop_d & reg_en & (cnt_d == '0));
     fast_en_d = (st_d == S_REG) | (st_d == S_CORE) | (st_d == S_SETTLE);
+    // the amplifier's reference at the running level from SETTLE on; falls entering STOP
+    run_lvl_d = (st_d == S_SETTLE) | (st_d == S_RUN);
     kick_d    = (st_d == S_CORE) & (st != S_CORE);
     det_en_d  = (st_d == S_CORE) | (st_d == S_SETTLE) | (st_d == S_RUN) | (st_d == S_FAULT);
-    run_d     = (st_d == S_RUN) & en_s1;   // DR-8: only with the en_s of the same edge
+    run_d     = (st_d == S_RUN) & en_s1;   // only with the en_s of the same edge
     fault_d   = (st_d == S_FAULT);
   end
 
@@ -166,6 +136,7 @@ module devarc_seq #(
       cnt     <= '0;
       reg_en  <= 1'b0;
       fast_en <= 1'b0;
+      run_lvl <= 1'b0;
       kick    <= 1'b0;
       det_en  <= 1'b0;
       out_en  <= 1'b0;
@@ -176,6 +147,7 @@ module devarc_seq #(
       cnt     <= cnt_d;
       reg_en  <= reg_en_d;
       fast_en <= fast_en_d;
+      run_lvl <= run_lvl_d;
       kick    <= kick_d;
       det_en  <= det_en_d;
       out_en  <= run_d;

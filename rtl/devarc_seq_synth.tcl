@@ -1,13 +1,10 @@
-# Yosys synthesis of devarc_seq onto the IHP SG13G2 standard cells (run by rtl/seq.mk, seq-gl):
-#   yosys -c rtl/devarc_seq_synth.tcl   with SEQ_LIB (Liberty), SEQ_RTL (source), SEQ_OUT (netlist)
-# The pin gate u_pin_gate is a kit cell instance in the RTL and stays as it is (a blackbox from
-# the Liberty). Cells that are no logic gates or that the flow keeps out (clock-gate latches,
-# delay and hold cells, tri-states, fillers) are kept out of the mapping.
+# devarc_seq_synth: yosys synthesis of devarc_seq onto the SG13G2 standard cells
 yosys -import
 
 set lib $::env(SEQ_LIB)
 set rtl $::env(SEQ_RTL)
 set out $::env(SEQ_OUT)
+# no logic gates, or cells that the flow keeps out (clock-gate latches, delay, tri-states)
 set dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_antennanp
               sg13g2_dlygate4sd1_1 sg13g2_dlygate4sd2_1 sg13g2_dlygate4sd3_1
               sg13g2_ebufn_2 sg13g2_ebufn_4 sg13g2_ebufn_8
@@ -15,6 +12,7 @@ set dont_use {sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_sighold sg13g2_antennanp
 
 read_liberty -lib $lib
 read_slang $rtl --top devarc_seq
+# u_pin_gate is a kit cell in the RTL and stays as it is
 hierarchy -check -top devarc_seq
 synth -top devarc_seq -flatten
 # flops: async-reset D flops of the kit (a negative-edge flop gets an inverter on its clock)

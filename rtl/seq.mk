@@ -1,15 +1,7 @@
-# Sequencer build and tests (devarc_seq); included by the project's Makefile, or run alone:
-#   make -f rtl/seq.mk seq-test
-#
-#   seq-vvp   build/seq/devarc_seq.vvp for d_cosim (Icarus inside ngspice, benches/seq_cosim.inc),
-#             with build copies of ngspice's Icarus shim (ivlng.so, ivlng.vpi) and of libvvp.so
-#   seq-gl    build/seq/devarc_seq_gl.v (yosys onto the kit's cells) and
-#             build/seq/devarc_seq_gl.sp (subcircuit devarc_seq_gl of kit cell instances)
-#   seq-test  Icarus benches on the RTL and on the netlist: rtl/tb/tb_devarc_seq.sv prints
-#             failures = N, rtl/tb/tb_devarc_seq_reset.sv unknown_outputs = N; and the tests of
-#             tools/gl2spice.py. Fails unless every count is 0.
-# The kit's cell models are read where they lie ($PDK_ROOT), never copied.
-
+# seq.mk: the sequencer's build and tests (make -f rtl/seq.mk seq-test, or from the Makefile)
+# seq-vvp: the vvp for d_cosim and copies of ngspice's Icarus shim; seq-gl: the netlist as kit
+# cells; seq-test: the Icarus benches on the RTL and the netlist, and the converter's tests
+# the kit's cell models are read where they lie, never copied
 SEQ_ROOT    := $(patsubst %/,%,$(dir $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))))
 SEQ_BUILD   := $(SEQ_ROOT)/build/seq
 SEQ_RTL     := $(SEQ_ROOT)/rtl/devarc_seq.sv

@@ -1,45 +1,66 @@
 """Tests of tools/pnoise.py, the phase-noise estimator.
 
-Known answer: an ideal single-node LC tank of C, R and amplitude V0 whose noise is
-only R's, 4kT/R, kept oscillating by a noiseless negative resistance. A charge dq
-at phase x (v = V0 sin x) moves the phase by cos(x) dq / (C V0), so Gamma = cos x,
-Gamma_rms^2 = 1/2, and L(df) = kT / (R C^2 V0^2 (2 pi df)^2). The test builds the
-tank's waveform with those phase steps, writes the files that the pnoise bench writes,
-and runs the estimator: a factor of 2 shows as 3 dB against a 0.5 dB tolerance, a
-swapped sign or a half-cycle slip of the ISF fails the ISF check and the flicker term.
+Known answer: an LC tank of C, R and amplitude V0 whose only noise is R's, 4kT/R, kept
+oscillating by a noiseless negative resistance. A charge dq at phase x (v = V0 sin x)
+moves the phase by cos(x) dq / (C V0), so Gamma = cos x, Gamma_rms^2 = 1/2, and
+L(df) = kT / (R C^2 V0^2 (2 pi df)^2). The synthetic cases write the tank's waveform
+with those phase steps and the noise files that the pnoise bench writes; a factor of 2
+shows as 3 dB against a 0.5 dB tolerance. The ngspice case runs the bench's own steps on
+an ideal differential tank (tests/cases/ideal_tank.cir).
 """
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
 import unittest
 
 HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, os.path.join(ROOT, "tools"))
 import pnoise  # noqa: E402
 
 KT = pnoise.K_BOLTZ * 300.15
 C, R, V0, F0, DF = 1.0e-12, 250.0, 0.5, 2.44e9, 1.0e6
 DQ = 0.01 * C * V0
+DW = 2 * math.pi * DF
+N_PHASE = 16
 
 
-def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
-               n_inj=24, n_phase=16, n_nodes=1, kpush=0.0, kvco=0.0, vnoise=0.0,
-               garble=None):
+def db(x):
+    return 10 * math.log10(x)
+
+
+def white_db():
+    return db(KT / (R * C * C * V0 * V0 * DW * DW))
+
+
+def tank_resistor():
+    """R from tankp to ground: 4kT/R into tankp alone."""
+    return {"r.xtank.rp": dict(wp=lambda x: 4 * KT / R)}
+
+
+def packet_fracs(n_inj, stride=13):
+    return [((j * stride) % n_inj + 0.5) / n_inj for j in range(n_inj)]
+
+
+def write_case(d, devices=None, gamma=math.cos, fracs=None, kpush=0.0, kvco=0.0,
+               vnoise=0.0, garble=None):
+    """The files of one pnoise run. devices: {name: dict(wp=, wn=, wc=, fp=, fn=, fc=)},
+    white densities into tankp and tankn at phase x (functions, A^2/Hz) and their
+    correlation (-1, 0, 1); fp, fn, fc the same for the flicker part at df."""
+    devices = tank_resistor() if devices is None else devices
+    fracs = packet_fracs(24) if fracs is None else fracs
+    n_inj = len(fracs)
     t0 = 1.0 / F0
-    t_inj0 = 6.3 * t0
-    t_space = (4 + 1.0 / n_inj + 0.013) * t0       # phases walk over the cycle
-    t_inj = [t_inj0 + j * t_space for j in range(n_inj)]
+    t_inj = [(2 + 4 * j + f) * t0 + 6 * t0 for j, f in enumerate(fracs)]
     dt = t0 / 64
-    t_end = t_inj[-1] + 5 * t0
-    phase = 0.0
-    k = 0
-    n = int(t_end / dt)
+    n = int((t_inj[-1] + 6 * t0) / dt)
     with open(os.path.join(d, "pn_tran_ref.txt"), "w") as fh:
         for i in range(n):
-            t = i * dt
-            fh.write(f"{t:.9e} {V0 * math.sin(2 * math.pi * F0 * t):.9e}\n")
+            fh.write(f"{i * dt:.12e} {V0 * math.sin(2 * math.pi * F0 * i * dt):.12e}\n")
+    phase, k = 0.0, 0
     with open(os.path.join(d, "pn_tran.txt"), "w") as fh:
         for i in range(n):
             t = i * dt
@@ -47,119 +68,213 @@ def write_case(d, gamma=lambda x: math.cos(x), s_white=4 * KT / R, s_flick=0.0,
                 x = (2 * math.pi * F0 * t_inj[k] + phase) % (2 * math.pi)
                 phase += gamma(x) * DQ / (C * V0)
                 k += 1
-            v = V0 * math.sin(2 * math.pi * F0 * t + phase)
             if garble == "nan" and i == n // 2:
-                fh.write(f"{t:.9e} nan\n")
+                fh.write(f"{t:.12e} nan\n")
                 continue
-            fh.write(f"{t:.9e} {v:.9e}\n")
-    meta = dict(t_inj0=t_inj0, t_space=t_space, n_inj=n_inj, dq=DQ, n_phase=n_phase,
-                df=DF, t0=t0, kpush_hz_per_v=kpush, kvco_hz_per_v=kvco,
-                n_nodes=n_nodes, n_supply=4)
+            fh.write(f"{t:.12e} {V0 * math.sin(2 * math.pi * F0 * t + phase):.12e}\n")
+    meta = dict(n_inj=n_inj, dq=DQ, n_phase=N_PHASE, df=DF, t0=t0,
+                kpush_hz_per_v=kpush, kvco_hz_per_v=kvco, n_supply=4)
     with open(os.path.join(d, "pn_meta.txt"), "w") as fh:
         for key, val in meta.items():
-            if garble == "meta" and key == "dq":
-                fh.write("dq = 1e-15q\n")
+            fh.write(f"{key} = {'1e-15q' if garble == 'meta' and key == 'dq' else val}\n")
+    with open(os.path.join(d, "pn_inj.txt"), "w") as fh:
+        for j, tj in enumerate(t_inj):
+            if garble == "inj" and j == 3:
+                fh.write(f"tinj_{j} {tj:.12e}\n")
                 continue
-            fh.write(f"{key} = {val}\n")
-    for i in range(n_phase):
-        for w, s in (("w", s_white), ("f", s_white + s_flick)):
-            with open(os.path.join(d, f"pn_nz_{i}_p_{w}.txt"), "w") as fh:
-                fh.write("frequency = 2.44e9\n")
-                fh.write(f"onoise_r.xtank.rp = {math.sqrt(s):.9e}\n")
-                fh.write(f"onoise_r.xtank.rp_thermal = {math.sqrt(s):.9e}\n")
-                fh.write("onoise_r.xother.r1 = 1e-9\n")
-                fh.write(f"onoise_spectrum = {math.sqrt(s):.9e}\n")
+            fh.write(f"tinj_{j} = {tj:.12e}\n")
+
+    def readouts(dev, w, x):
+        zero = lambda x: 0.0  # noqa: E731
+        sp, sn = dev.get(w + "p", zero)(x), dev.get(w + "n", zero)(x)
+        ss = sp + sn + 2 * dev.get(w + "c", 0) * math.sqrt(sp * sn)
+        return {"p": sp, "n": sn, "s": ss}
+
+    for i in range(N_PHASE):
+        x = 2 * math.pi * i / N_PHASE
+        for fr in ("w", "f"):
+            for r in pnoise.READOUTS:
+                with open(os.path.join(d, f"pn_nz_{i}_{r}_{fr}.txt"), "w") as fh:
+                    fh.write(f"frequency = {F0 if fr == 'w' else DF}\n")
+                    tot = 0.0
+                    for name, dev in devices.items():
+                        s = readouts(dev, fr, x)[r]
+                        tot += s
+                        fh.write(f"onoise_{name} = {math.sqrt(s):.12e}\n")
+                        part = "thermal" if fr == "w" else "flicker"
+                        fh.write(f"onoise_{name}_flicker = 0.0\n")
+                        fh.write(f"onoise_{name}_{part} = {math.sqrt(s):.12e}\n")
+                    fh.write("onoise_r.xother.r1 = 1e-9\n")
+                    fh.write(f"onoise_spectrum = {math.sqrt(tot):.12e}\n")
     for j in range(4):
         for node in ("vcore", "vtune"):
             with open(os.path.join(d, f"pn_nz_s{j}_{node}_f.txt"), "w") as fh:
                 fh.write(f"onoise_spectrum = {vnoise:.9e}\n")
 
 
-def expected_white_db():
-    return 10 * math.log10(KT / (R * C * C * V0 * V0 * (2 * math.pi * DF) ** 2))
+def estimate(**kw):
+    with tempfile.TemporaryDirectory() as d:
+        write_case(d, **kw)
+        return pnoise.run(d, [r"xtank"])[0]
+
+
+def run_cli(d):
+    tool = os.path.join(ROOT, "tools", "pnoise.py")
+    return subprocess.run([sys.executable, tool, d, "--include", "xtank"],
+                          capture_output=True, text=True)
 
 
 class KnownAnswer(unittest.TestCase):
     def test_ideal_lc_white(self):
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d)
-            terms = pnoise.run(d, [r"xtank"])
-        self.assertAlmostEqual(terms["l_white_dbc"], expected_white_db(), delta=0.5)
-        self.assertAlmostEqual(terms["l1m_dbc"], expected_white_db(), delta=0.5)
+        terms = estimate()
+        self.assertAlmostEqual(terms["l_white_dbc"], white_db(), delta=0.5)
+        self.assertAlmostEqual(terms["l1m_dbc"], white_db(), delta=0.5)
+        self.assertEqual(terms["l_flicker_dbc"], -400.0)
 
     def test_isf_sign_and_phase(self):
         with tempfile.TemporaryDirectory() as d:
             write_case(d)
             meta = pnoise.read_meta(os.path.join(d, "pn_meta.txt"))
+            t_inj = pnoise.read_injections(os.path.join(d, "pn_inj.txt"), meta["n_inj"])
             t, v = pnoise.read_wrdata(os.path.join(d, "pn_tran.txt"))
             tr, vr = pnoise.read_wrdata(os.path.join(d, "pn_tran_ref.txt"))
-            t_inj = [meta["t_inj0"] + j * meta["t_space"] for j in range(meta["n_inj"])]
-            steps = pnoise.extract_isf(t, v, tr, vr, t_inj, meta["t0"])
-        for x, dphi in steps:
-            gamma = dphi * C * V0 / DQ
-            self.assertAlmostEqual(gamma, math.cos(x), delta=0.05, msg=f"x = {x:.3f}")
+            steps = pnoise.extract_isf(t, v, tr, vr, t_inj)
+        for x, dphi, per in steps:
+            self.assertAlmostEqual(dphi * C * V0 / DQ, math.cos(x), delta=0.02, msg=f"x = {x:.3f}")
+            self.assertAlmostEqual(per * F0, 1.0, delta=1e-6)
 
-    def test_flicker_weighted_by_isf_mean(self):
-        # Gamma = 0.3 + cos x: flicker term = 0.3^2 S_f / (2 qmax^2 dw^2); the sign of
-        # the mean matters only squared, so a half-cycle slip is caught through the
-        # white term's symmetry below, and the flicker magnitude here.
-        s_f = 1e-20
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d, gamma=lambda x: 0.3 + math.cos(x), s_flick=s_f)
-            terms = pnoise.run(d, [r"xtank"])
-        dw = 2 * math.pi * DF
-        want = 10 * math.log10(0.3 ** 2 * s_f / (2 * (C * V0) ** 2 * dw * dw))
+    def test_across_tank_adds_coherently(self):
+        # one current into tankp and out of tankn: (Gamma_p - Gamma_n)^2 = 4 cos^2, four
+        # times one node alone (+6.02 dB); two independent sources: twice (+3.01 dB); one
+        # current into both nodes sees Gamma_p + Gamma_n = 0
+        s = lambda x: 4 * KT / R  # noqa: E731
+        for corr, want in ((-1, white_db() + 6.02), (0, white_db() + 3.01)):
+            terms = estimate(devices={"r.xtank.rl": dict(wp=s, wn=s, wc=corr)})
+            self.assertAlmostEqual(terms["l_white_dbc"], want, delta=0.5, msg=f"corr {corr}")
+        terms = estimate(devices={"r.xtank.rl": dict(wp=s, wn=s, wc=1)})
+        self.assertLess(terms["l_white_dbc"], white_db() - 20)
+
+    def test_devices_add(self):
+        # the resistor on tankp and a second one on tankn, independent: twice
+        s = lambda x: 4 * KT / R  # noqa: E731
+        terms = estimate(devices={"r.xtank.ra": dict(wp=s), "r.xtank.rb": dict(wn=s)})
+        self.assertAlmostEqual(terms["l_white_dbc"], white_db() + 3.01, delta=0.5)
+
+    def test_flicker_device_by_device(self):
+        # two devices on tankp, modulated as 1 + cos x and 1 - cos x: each one's
+        # cycle-mean of Gamma alpha is +-s/2, so the term is (s^2/4 + s^2/4); adding the
+        # densities before the square root would give mean(cos x sqrt(2 + 2 cos^2 x)) = 0
+        s = 1e-10
+        devs = {"n.xtank.ma": dict(fp=lambda x: (s * (1 + math.cos(x))) ** 2),
+                "n.xtank.mb": dict(fp=lambda x: (s * (1 - math.cos(x))) ** 2)}
+        terms = estimate(devices=devs)
+        want = db((s * s / 2) / ((C * V0) ** 2 * 2 * DW * DW))
         self.assertAlmostEqual(terms["l_flicker_dbc"], want, delta=0.5)
+        self.assertEqual(terms["l_white_dbc"], -400.0)
 
-    def test_two_nodes_add(self):
-        # tankn's ISF is tankp's half a cycle later: with equal noise on both nodes the
-        # white term doubles (+3.01 dB).
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d, n_nodes=2)
-            terms = pnoise.run(d, [r"xtank"])
-        self.assertAlmostEqual(terms["l_white_dbc"], expected_white_db() + 3.01, delta=0.5)
+    def test_flicker_across_tank_both_orders(self):
+        # alpha = 1 + cos x, into tankp and out of tankn with unequal weights 2 and 1:
+        # g = 3 alpha cos x whichever node is the larger, so the term is (1.5 s)^2
+        s = 1e-10
+        big = lambda x: (2 * s * (1 + math.cos(x))) ** 2  # noqa: E731
+        small = lambda x: (s * (1 + math.cos(x))) ** 2  # noqa: E731
+        want = db((1.5 * s) ** 2 / ((C * V0) ** 2 * 2 * DW * DW))
+        for fp, fn in ((big, small), (small, big)):
+            terms = estimate(devices={"n.xtank.ms": dict(fp=fp, fn=fn, fc=-1)})
+            self.assertAlmostEqual(terms["l_flicker_dbc"], want, delta=0.5)
+
+    def test_flicker_sign_kept_over_the_cycle(self):
+        # the larger node changes over the cycle: a = s (1 + cos x), b = -s (1 - cos x)
+        # give g = 2 s cos x, whose mean is 0; a sign picked phase by phase would give
+        # 2 s mean|cos x| (about -8 dB against the term of test above)
+        s = 1e-10
+        for fp, fn in ((lambda x: (s * (1 + math.cos(x))) ** 2, lambda x: (s * (1 - math.cos(x))) ** 2),
+                       (lambda x: (s * (1 - math.cos(x))) ** 2, lambda x: (s * (1 + math.cos(x))) ** 2)):
+            terms = estimate(devices={"n.xtank.ms": dict(fp=fp, fn=fn, fc=-1)})
+            self.assertLess(terms["l_flicker_dbc"], db(s * s / ((C * V0) ** 2 * 2 * DW * DW)) - 30)
+
+    def test_mirror_check(self):
+        s = lambda x: 4 * KT / R  # noqa: E731
+        across = estimate(devices={"r.xtank.rl": dict(wp=s, wn=s, wc=-1)})
+        self.assertLess(across["noise_mirror_err_pct"], 1e-6)
+        one_side = estimate()
+        self.assertAlmostEqual(one_side["noise_mirror_err_pct"], 100.0, delta=1e-6)
 
     def test_supply_and_tune_terms(self):
         kv, vn = 50e6, 15e-9
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d, kpush=kv, kvco=2 * kv, vnoise=vn)
-            terms = pnoise.run(d, [r"xtank"])
-        self.assertAlmostEqual(terms["l_vcore_dbc"], 10 * math.log10((kv * vn) ** 2 / (2 * DF ** 2)), delta=0.01)
+        terms = estimate(kpush=kv, kvco=2 * kv, vnoise=vn)
+        self.assertAlmostEqual(terms["l_vcore_dbc"], db((kv * vn) ** 2 / (2 * DF ** 2)), delta=0.01)
         self.assertAlmostEqual(terms["l_vtune_dbc"] - terms["l_vcore_dbc"], 20 * math.log10(2), delta=0.01)
+        total = sum(10 ** (terms[k] / 10) for k in ("l_white_dbc", "l_vcore_dbc", "l_vtune_dbc"))
+        self.assertAlmostEqual(terms["l1m_dbc"], db(total), delta=0.01)
+
+
+class Coverage(unittest.TestCase):
+    def test_clustered_phases_fail(self):
+        # the fast-corner failure: 24 packets within 6.0 .. 0.4 rad of the cycle
+        fr = [(6.0 + 0.68 * j / 23) / (2 * math.pi) % 1.0 for j in range(24)]
+        with tempfile.TemporaryDirectory() as d:
+            write_case(d, fracs=fr)
+            r = run_cli(d)
+        self.assertEqual(r.returncode, 1)
+        self.assertNotIn("l1m_dbc", r.stdout)
+        self.assertIn("empty", r.stderr)
+
+    def test_empty_eighth_fails_wherever_it_is(self):
+        # 24 phases spread over all but one arc of 0.9 rad, placed at the cycle's start
+        # and in its middle
+        for lo in (0.0, 2.5):
+            fr = [((lo + 0.9 + (2 * math.pi - 1.0) * j / 23) / (2 * math.pi)) % 1.0 for j in range(24)]
+            with tempfile.TemporaryDirectory() as d:
+                write_case(d, fracs=fr)
+                with self.assertRaises(pnoise.PnoiseError, msg=f"gap at {lo}"):
+                    pnoise.run(d, [r"xtank"])
+
+    def test_max_gap_both_orders(self):
+        a = [0.1, 1.0, 1.5, 3.0, 5.0]
+        self.assertAlmostEqual(pnoise.max_gap(a)[0], 2.0)
+        self.assertAlmostEqual(pnoise.max_gap(list(reversed(a)))[0], 2.0)
+        b = [0.5, 6.0, 2.0, 4.0]
+        self.assertAlmostEqual(pnoise.max_gap(b)[0], 2.0)
+        self.assertAlmostEqual(pnoise.max_gap([4.0, 2.0, 6.0, 0.5])[0], 2.0)
+        self.assertAlmostEqual(pnoise.max_gap([0.2, 6.2])[0], 6.0)
+
+    def test_sixteen_even_phases_pass(self):
+        terms = estimate(fracs=packet_fracs(16, stride=5))
+        self.assertAlmostEqual(terms["l_white_dbc"], white_db(), delta=0.5)
 
 
 class BadInput(unittest.TestCase):
-    def run_cli(self, d):
-        tool = os.path.join(HERE, "..", "tools", "pnoise.py")
-        return subprocess.run([sys.executable, tool, d, "--include", "xtank"],
-                              capture_output=True, text=True)
-
-    def test_missing_file_fails(self):
+    def fails(self, garble=None, remove=None, devices=None):
         with tempfile.TemporaryDirectory() as d:
-            write_case(d)
-            os.remove(os.path.join(d, "pn_nz_3_p_f.txt"))
-            r = self.run_cli(d)
-        self.assertEqual(r.returncode, 1)
+            write_case(d, garble=garble, devices=devices)
+            if remove:
+                os.remove(os.path.join(d, remove))
+            r = run_cli(d)
+        self.assertEqual(r.returncode, 1, r.stdout)
         self.assertNotIn("l1m_dbc", r.stdout)
+        self.assertIn("pnoise: error", r.stderr)
+
+    def test_missing_noise_file_fails(self):
+        self.fails(remove="pn_nz_3_s_f.txt")
+
+    def test_missing_reference_fails(self):
+        self.fails(remove="pn_tran_ref.txt")
+
+    def test_missing_packet_times_fail(self):
+        self.fails(remove="pn_inj.txt")
 
     def test_garbled_number_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d, garble="meta")
-            r = self.run_cli(d)
-        self.assertEqual(r.returncode, 1)
-        self.assertNotIn("l1m_dbc", r.stdout)
+        self.fails(garble="meta")
+
+    def test_unparsed_packet_line_fails(self):
+        self.fails(garble="inj")
 
     def test_nan_in_waveform_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d, garble="nan")
-            r = self.run_cli(d)
-        self.assertEqual(r.returncode, 1)
+        self.fails(garble="nan")
 
     def test_no_matching_device_fails(self):
-        with tempfile.TemporaryDirectory() as d:
-            write_case(d)
-            with self.assertRaises(pnoise.PnoiseError):
-                pnoise.run(d, [r"nosuchdevice"])
+        self.fails(devices={"r.nosuch.r1": dict(wp=lambda x: 1e-22)})
 
     def test_not_oscillating_fails(self):
         with tempfile.TemporaryDirectory() as d:
@@ -174,9 +289,42 @@ class BadInput(unittest.TestCase):
     def test_good_case_cli_passes(self):
         with tempfile.TemporaryDirectory() as d:
             write_case(d)
-            r = self.run_cli(d)
+            r = run_cli(d)
         self.assertEqual(r.returncode, 0, r.stderr)
         self.assertIn("l1m_dbc = ", r.stdout)
+
+
+class NgspiceIdealTank(unittest.TestCase):
+    """The bench's own steps (benches/pnoise.sp after its settings block) on the ideal
+    differential tank of tests/cases/ideal_tank.cir, then the post step."""
+    RS, L, CD = 3.07, 2e-9, 2.1e-12    # ip/devarc_ind.sp; CT + CG/2 of the case
+
+    def test_ideal_tank_bench(self):
+        self.assertIsNotNone(shutil.which("ngspice"), "ngspice is not installed")
+        with open(os.path.join(HERE, "cases", "ideal_tank.cir")) as fh:
+            case = fh.read()
+        with open(os.path.join(ROOT, "benches", "pnoise.sp")) as fh:
+            bench = fh.read().splitlines(keepends=True)
+        end = next(i for i, line in enumerate(bench) if line.strip().lower() == ".endc")
+        deck = (case + "".join(bench[end + 1:]) + ".end\n").replace("$ROOT", ROOT)
+        with tempfile.TemporaryDirectory() as d:
+            with open(os.path.join(d, "deck.sp"), "w") as fh:
+                fh.write(deck)
+            r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True,
+                               text=True, timeout=600)
+            self.assertEqual(r.returncode, 0, r.stdout[-2000:] + r.stderr[-2000:])
+            terms = pnoise.run(d, [r"^r\.xl\."])[0]
+            t, v = pnoise.read_wrdata(os.path.join(d, "pn_tran_ref.txt"))
+        rising = [c for c, s in pnoise.zero_crossings(t, v) if s > 0 and c > 12e-9]
+        f0 = (len(rising) - 1) / (rising[-1] - rising[0])
+        amp = max(abs(x) for tt, x in zip(t, v) if tt > 12e-9)
+        wl = 2 * math.pi * f0 * self.L
+        rp = (self.RS ** 2 + wl * wl) / self.RS
+        want = db(KT / (rp * self.CD ** 2 * amp ** 2 * DW * DW))
+        self.assertAlmostEqual(amp, 0.6, delta=0.03)
+        self.assertAlmostEqual(terms["l_white_dbc"], want, delta=1.0)
+        self.assertEqual(terms["l_flicker_dbc"], -400.0)
+        self.assertAlmostEqual(terms["l1m_dbc"], want, delta=1.0)
 
 
 if __name__ == "__main__":

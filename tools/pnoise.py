@@ -1,57 +1,62 @@
 #!/usr/bin/env python3
-"""Phase-noise estimate of an LC oscillator from the impulse sensitivity function.
+"""Phase-noise estimate of a differential LC oscillator from the impulse sensitivity function.
 
-Follows Hajimiri and Lee, "A General Theory of Phase Noise in Electrical
-Oscillators", sections III and IV. ngspice has no periodic noise analysis and its
-devices are silent in transient, so the figure is an ESTIMATE built from two parts
-that the pnoise bench writes into its run folder:
+Follows Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators",
+sections III and IV. ngspice has no periodic noise analysis and its devices are silent
+in transient, so the figure is an ESTIMATE built from what the pnoise bench writes into
+its run folder:
 
-  1. One transient in which charge packets dq are injected into one tank node at
-     phases x_j spread over the cycle, a few cycles apart, and the same transient
-     without them. The shift of the zero crossings of the differential tank voltage
-     after each packet, against the run without packets, gives the phase step dphi_j,
-     and the ISF Gamma(x_j) = dphi_j * qmax / dq.
-  2. At N phases x_i of one unperturbed cycle the circuit is frozen (tank nodes held
-     at their transient voltages) and .noise gives the current-noise density S_k(x_i)
-     that the core's own devices drive into each tank node k, at f0 (white) and at the
-     offset df (white plus flicker).
+  1. A transient in which charge packets dq are injected into tankp at phases x_j
+     spread over the cycle, a few cycles apart, and the same transient with vanishing
+     packets (the reference). The shift of the zero crossings of vd = tankp - tankn
+     after each packet, against the reference, gives the phase step dphi_j and
+     Gamma_p(x_j) / qmax = dphi_j / dq. The phase x_j is the time since the last rising
+     crossing of vd, over the reference's local period.
+  2. At N phases x_i of one cycle the circuit is frozen (both tank nodes held at their
+     transient voltages) and .noise gives, device by device, the noise current into
+     tankp (I_p), into tankn (I_n) and their sum, at f0 and at the offset df.
 
-With Gamma / qmax = dphi / dq, qmax cancels:
+Gamma_n(x) = Gamma_p(x + pi): the core and its loads are mirror images about the tank's
+centre, and the mirror turns vd into -vd, which is half a cycle. Injecting into tankn
+as well would double the longest transient.
 
-  L_white   = sum_k mean_x[ (dphi_k/dq)^2 * S_k(x, f0) ]          / (2 (2 pi df)^2)
+A device's currents into the two nodes are one noise source seen twice: a device across
+the tank (the inductor's loss, a bank switch) drives I_p = -I_n. So each device d is
+weighed coherently at each phase,
 
-where dphi/dq is the ISF over qmax, fitted over the cycle with a Fourier series to the
-third harmonic (fourier_fit), and
-  L_flicker = sum_k mean_x[ (dphi_k/dq) * sqrt(Sf_k(x)) ]^2 / (2 (2 pi df)^2)
+  |Gamma_p I_p + Gamma_n I_n|^2 = Gamma_p^2 S_p + Gamma_n^2 S_n + Gamma_p Gamma_n (S_s - S_p - S_n)
 
-where Sf_k(x) sums, over the devices that can make flicker noise, each device's density
-at df less its density at f0.
+with S_s the density of I_p + I_n, and
+
+  L_white   = sum_d mean_x[ |Gamma_p I_p + Gamma_n I_n|^2 at f0 ]        / (2 (2 pi df)^2)
+  L_flicker = sum_d ( mean_x[ Gamma_p a_d + Gamma_n b_d ] )^2           / (2 (2 pi df)^2)
+
+where a_d, b_d are the amplitudes of device d's flicker parts at df into tankp and
+tankn (the parts that ngspice names flicker, 1overf or 1/f), b_d carrying the sign of
+the correlation of the two. Each device's flicker is its own slow source, so the
+cycle-means are taken device by device and their squares added. The transfer from a
+device's flicker source to the node it reaches most is taken to keep its sign over the
+cycle (a held node, the device's own terminal).
 
 The supply and tuning paths are added once each as narrow-band FM:
 
-  L_vcore = (Kpush * v_core(df))^2 / (2 df^2),   L_vtune = (Kvco * v_tune(df))^2 / (2 df^2)
-
-The charge is injected into tankp only, and the noise read at tankp only; the ISF and
-the noise of tankn are those of tankp half a cycle later (the core is symmetric), so
-tankn's terms equal tankp's and n_nodes = 2 doubles them.
+  L_vcore = (Kpush v_core(df))^2 / (2 df^2),   L_vtune = (Kvco v_tune(df))^2 / (2 df^2)
 
 Inputs (in DIR):
-  pn_meta.txt    'name = value' lines: t_inj0, t_space, n_inj, dq, n_phase, df,
-                 kpush_hz_per_v, kvco_hz_per_v, n_nodes (1: tankp alone; 2: tankp and,
-                 by symmetry, tankn), n_supply, and the period t0
-  pn_tran.txt    ngspice wrdata: time and the differential tank voltage vd, with packets
-  pn_tran_ref.txt  the same run without the packets
-  pn_nz_<i>_p_<w|f>.txt   'print all' of the noise plot at phase i (2 pi i / n_phase
-                 after a rising zero crossing of vd), current into tankp, at f0 (w)
-                 or at df (f)
-  pn_nz_s<j>_<vcore|vtune>_f.txt   noise of the core supply and of the tuning node at
-                 df, at n_supply phases spread over the cycle
-Usage: pnoise.py DIR --include REGEX [...] [--flicker-include REGEX ...]
-  --include selects the noise contributions (onoise_<device>) that count as the core's
-  (white term); --flicker-include the devices whose excess density at df counts as
-  flicker (default: the same).
-Every figure is printed as 'name = value'. Any missing, short or garbled input is
-an error (exit status 1): no figure is printed then.
+  pn_meta.txt    'name = value': n_inj, dq, n_phase, df, t0, kpush_hz_per_v,
+                 kvco_hz_per_v, n_supply
+  pn_inj.txt     'tinj_<j> = centre of packet j', j = 0 .. n_inj-1
+  pn_tran.txt    ngspice wrdata: time and vd, with the packets
+  pn_tran_ref.txt  the same with vanishing packets
+  pn_nz_<i>_<p|n|s>_<w|f>.txt  'print all' of the noise plot at phase 2 pi i / n_phase
+                 after a rising crossing of vd: I(tankp), I(tankn), their sum; at f0
+                 (w) or at df (f)
+  pn_nz_s<j>_<vcore|vtune>_f.txt  noise of the core supply and the tuning node at df
+Usage: pnoise.py DIR --include REGEX [--include REGEX ...]
+  --include selects the devices (onoise_<device>) that count as the oscillator's own.
+Every figure is printed as 'name = value'. A missing, short or garbled input, or an ISF
+whose points leave an eighth of the cycle empty, is an error (exit status 1) and no
+figure is printed.
 """
 import math
 import os
@@ -59,6 +64,8 @@ import re
 import sys
 
 K_BOLTZ = 1.380649e-23
+FLICKER_PART = re.compile(r"flicker|1overf|1/f")
+READOUTS = ("p", "n", "s")
 
 
 class PnoiseError(Exception):
@@ -75,38 +82,57 @@ def _num(text, what):
     return v
 
 
-def read_meta(path):
+def read_pairs(path):
+    """'name = value' lines, every line; an unparsed line is an error."""
     if not os.path.isfile(path):
         raise PnoiseError(f"missing {path}")
-    meta = {}
+    out = {}
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
             line = line.strip()
-            if not line or line.startswith("#"):
+            if not line:
                 continue
             if "=" not in line:
                 raise PnoiseError(f"{path}:{n}: unparsed line {line!r}")
             key, val = (s.strip() for s in line.split("=", 1))
-            meta[key] = val
-    need = ["t_inj0", "t_space", "n_inj", "dq", "n_phase", "df", "t0",
-            "kpush_hz_per_v", "kvco_hz_per_v", "n_nodes", "n_supply"]
+            if key in out:
+                raise PnoiseError(f"{path}:{n}: {key} given twice")
+            out[key] = _num(val, f"{path}:{n} {key}")
+    return out
+
+
+def read_meta(path):
+    meta = read_pairs(path)
+    need = ["n_inj", "dq", "n_phase", "df", "t0", "kpush_hz_per_v", "kvco_hz_per_v",
+            "n_supply"]
     for key in need:
         if key not in meta:
             raise PnoiseError(f"{path}: no {key}")
-    out = {k: _num(meta[k], k) for k in need}
-    if out["n_nodes"] not in (1.0, 2.0):
-        raise PnoiseError(f"{path}: n_nodes must be 1 or 2, got {meta['n_nodes']!r}")
-    out["nodes"] = ["p", "n"][:int(out["n_nodes"])]
-    out["n_inj"] = int(out["n_inj"])
-    out["n_phase"] = int(out["n_phase"])
-    out["n_supply"] = int(out["n_supply"])
-    if out["n_supply"] < 1:
-        raise PnoiseError("n_supply must be 1 or more")
-    if out["n_inj"] < 4 or out["n_phase"] < 4 or out["n_phase"] % 2:
-        raise PnoiseError("fewer than 4 injections or phases, or an odd number of phases")
-    if out["dq"] == 0 or out["t0"] <= 0 or out["df"] <= 0:
-        raise PnoiseError("dq, t0 and df must be non-zero and t0, df positive")
-    return out
+    for key in ("n_inj", "n_phase", "n_supply"):
+        if meta[key] != int(meta[key]):
+            raise PnoiseError(f"{path}: {key} is not a count: {meta[key]}")
+        meta[key] = int(meta[key])
+    if meta["n_supply"] < 1 or meta["n_inj"] < 9 or meta["n_phase"] < 8:
+        raise PnoiseError(f"{path}: fewer than 9 packets, 8 phases or 1 supply point")
+    if meta["n_phase"] % 2:
+        raise PnoiseError(f"{path}: an odd number of phases has no half-cycle mirror")
+    if meta["dq"] <= 0 or meta["t0"] <= 0 or meta["df"] <= 0:
+        raise PnoiseError(f"{path}: dq, t0 and df must be positive")
+    return meta
+
+
+def read_injections(path, n_inj):
+    pairs = read_pairs(path)
+    t = []
+    for j in range(n_inj):
+        if f"tinj_{j}" not in pairs:
+            raise PnoiseError(f"{path}: no tinj_{j}")
+        t.append(pairs[f"tinj_{j}"])
+    if len(pairs) != n_inj:
+        raise PnoiseError(f"{path}: {len(pairs)} entries for {n_inj} packets")
+    if t[0] <= 0 or any(b <= a for a, b in zip(t, t[1:])):
+        raise PnoiseError(f"{path}: packet times not positive and increasing")
+    return t
 
 
 def read_wrdata(path):
@@ -119,15 +145,14 @@ def read_wrdata(path):
             parts = line.split()
             if not parts:
                 continue
-            if len(parts) < 2:
+            if len(parts) != 2:
                 raise PnoiseError(f"{path}:{n}: unparsed line {line.strip()!r}")
             t.append(_num(parts[0], f"{path}:{n} time"))
             v.append(_num(parts[1], f"{path}:{n} value"))
     if len(t) < 100:
         raise PnoiseError(f"{path}: only {len(t)} points")
-    for a, b in zip(t, t[1:]):
-        if b < a:
-            raise PnoiseError(f"{path}: time runs backwards")
+    if any(b < a for a, b in zip(t, t[1:])):
+        raise PnoiseError(f"{path}: time runs backwards")
     return t, v
 
 
@@ -174,27 +199,29 @@ def zero_crossings(t, v):
     return out
 
 
-def extract_isf(t, v, t_ref, v_ref, t_inj, t0, settle_cycles=1.5, guard=0.15):
-    """Phase step per injection: returns [(x_j, dphi_j)], x from the rising crossing.
+def extract_isf(t, v, t_ref, v_ref, t_inj, settle_cycles=1.5, guard=0.15):
+    """Phase step per packet: returns [(x_j, dphi_j, T_j)].
 
-    The run with the packets (t, v) is compared crossing by crossing with the same run
-    without them (t_ref, v_ref), which follows the same trajectory up to the first
-    packet: the delay d_k = t_k - t_ref_k of every zero crossing (rising and falling)
-    holds the phase that the packets so far have moved. For packet j, d is averaged over
-    the crossings from `settle_cycles` after it up to the next packet, and over those of
-    the same window of the packet before (the crossings before j); crossings within
-    `guard` cycles of a packet are left out. dphi_j = -2 pi (d_after - d_before) / t0
-    (earlier crossings: phase advance). Comparing against the unperturbed run cancels the
-    oscillation's own slow drift (supply, amplitude) and most of the integration error.
+    T_j is the reference's period over the three cycles around packet j; x_j the time
+    from the last rising crossing of the perturbed run before the packet, over T_j (the
+    packets so far have moved that run's crossings, and the phase is that of the
+    trajectory the packet meets). The delay d_k = t_k - t_ref_k of every crossing
+    holds the phase that the packets so far have moved. For packet j, d is averaged
+    over the crossings from `settle_cycles` after it up to the next packet, and over the
+    same window of the packet before; crossings within `guard` cycles of a packet are
+    left out. dphi_j = -2 pi (d_after - d_before) / T_j (earlier crossings: phase
+    advance). The reference shares the packets' time breakpoints, so the comparison
+    cancels the oscillation's own drift and most of the integration error.
     """
     zc = zero_crossings(t, v)
     zr = zero_crossings(t_ref, v_ref)
-    rising = [c for c, d in zc if d > 0]     # phases are those of the perturbed run
-    if len(rising) < 10:
-        raise PnoiseError(f"only {len(rising)} rising crossings: the circuit does not oscillate")
-    n = min(len(zc), len(zr))
+    rising = [c for c, d in zc if d > 0]
+    rising_ref = [c for c, d in zr if d > 0]
+    if len(rising_ref) < 10:
+        raise PnoiseError(f"only {len(rising_ref)} rising crossings: the circuit does not oscillate")
     if abs(len(zc) - len(zr)) > 2:
         raise PnoiseError(f"{len(zc)} crossings with the packets against {len(zr)} without")
+    n = min(len(zc), len(zr))
     for k in range(n):
         if zc[k][1] != zr[k][1]:
             raise PnoiseError(f"crossing {k}: directions differ between the two runs")
@@ -207,19 +234,38 @@ def extract_isf(t, v, t_ref, v_ref, t_inj, t0, settle_cycles=1.5, guard=0.15):
         return sum(vals) / len(vals)
 
     res = []
-    edges = list(t_inj) + [delay[n - 1][0] + 1e-15]
-    prev = None                      # the packet before; the first one looks 3 cycles back
     for j, tj in enumerate(t_inj):
-        d_before = window(prev + settle_cycles * t0, tj - guard * t0) if j else \
-            window(tj - 3 * t0, tj - guard * t0)
-        d_after = window(tj + settle_cycles * t0, edges[j + 1] - guard * t0)
+        k = sum(1 for c in rising_ref if c <= tj) - 1
+        if k < 1 or k + 2 >= len(rising_ref):
+            raise PnoiseError(f"packet {j} at {tj:.4e} s: not inside the reference's cycles")
+        tj_per = (rising_ref[k + 2] - rising_ref[k - 1]) / 3
+        lo = t_inj[j - 1] + settle_cycles * tj_per if j else tj - 3 * tj_per
+        hi = t_inj[j + 1] - guard * tj_per if j + 1 < len(t_inj) else delay[-1][0] + 1e-15
+        d_before = window(lo, tj - guard * tj_per)
+        d_after = window(tj + settle_cycles * tj_per, hi)
         last = [c for c in rising if c < tj]
         if not last:
-            raise PnoiseError(f"injection {j} at {tj:.4e} s: no crossing before it")
-        x = 2 * math.pi * ((tj - last[-1]) / t0 % 1.0)
-        res.append((x, -2 * math.pi * (d_after - d_before) / t0))
-        prev = tj
+            raise PnoiseError(f"packet {j} at {tj:.4e} s: no crossing before it")
+        x = 2 * math.pi * ((tj - last[-1]) / tj_per % 1.0)
+        res.append((x, -2 * math.pi * (d_after - d_before) / tj_per, tj_per))
     return res
+
+
+def max_gap(xs):
+    """Largest empty arc between the phases xs on the circle, and where it starts."""
+    s = sorted(x % (2 * math.pi) for x in xs)
+    gaps = [(b - a, a) for a, b in zip(s, s[1:])] + [(s[0] + 2 * math.pi - s[-1], s[-1])]
+    return max(gaps)
+
+
+def check_coverage(xs):
+    """An ISF whose points leave an eighth of the cycle empty is not a measurement: the
+    fit is free there, and a cluster of points can give any figure."""
+    gap, start = max_gap(xs)
+    if gap >= 2 * math.pi / 8:
+        raise PnoiseError(f"ISF points leave {gap:.3f} rad empty from {start:.3f} rad "
+                          f"(at most an eighth of the cycle, {2 * math.pi / 8:.3f} rad)")
+    return gap
 
 
 def fourier_fit(points, order=3):
@@ -248,7 +294,7 @@ def fourier_fit(points, order=3):
                 ata[i][j] += r[i] * r[j]
     for c in range(m):
         piv = max(range(c, m), key=lambda r: abs(ata[r][c]))
-        if abs(ata[piv][c]) < 1e-12 * max(1.0, abs(ata[c][c])):
+        if abs(ata[piv][c]) < 1e-9 * len(points):
             raise PnoiseError("ISF points do not span the cycle")
         ata[c], ata[piv] = ata[piv], ata[c]
         aty[c], aty[piv] = aty[piv], aty[c]
@@ -264,15 +310,17 @@ def fourier_fit(points, order=3):
 
 
 def read_noise(path, include):
-    """Noise densities squared of the devices whose name matches a pattern: {device: S}.
+    """{device: (S_total, S_flicker)} in A^2/Hz (1 ohm readout) of the devices whose
+    name matches one of the patterns.
 
-    ngspice prints a device's total and its parts (name_thermal, name_flicker, name_rgate,
-    ...); a part is any entry whose name is another entry's name plus '_...', and is left
-    out, since the total holds it. S is in A^2/Hz for a 1 ohm readout.
+    ngspice prints each device's total and its parts (name_thermal, name_flicker,
+    'name_body 1/f noise', ...); a part is an entry whose name is a device's name plus
+    '_...'. A device's flicker is the sum of the squares of its flicker parts (PSP
+    prints its flicker part twice under one name, so parts are added, not looked up).
     """
     if not os.path.isfile(path):
         raise PnoiseError(f"missing {path}")
-    entries, found_spectrum = {}, False
+    entries, found_spectrum = [], False
     with open(path) as fh:
         for n, line in enumerate(fh, 1):
             if "=" not in line:
@@ -281,19 +329,31 @@ def read_noise(path, include):
             if name == "onoise_spectrum":
                 found_spectrum = True
             elif name.startswith("onoise_"):
-                entries[name[len("onoise_"):]] = _num(val.split()[0], f"{path}:{n}")
+                entries.append((name[len("onoise_"):], _num(val.split()[0], f"{path}:{n}")))
     if not found_spectrum:
         raise PnoiseError(f"{path}: no onoise_spectrum: not a noise plot")
+    names = {name for name, _ in entries}
 
-    def is_part(dev):
-        return any(dev[:i] in entries for i, c in enumerate(dev) if c == "_" and i > 0)
+    def owner(name):
+        cuts = [i for i, c in enumerate(name) if c == "_" and i > 0 and name[:i] in names]
+        return name[:cuts[-1]] if cuts else None
 
     pats = [re.compile(p) for p in include]
-    out = {dev: v * v for dev, v in entries.items()
-           if not is_part(dev) and any(p.search(dev) for p in pats)}
+    out = {}
+    for name, v in entries:
+        dev = owner(name)
+        if dev is None:
+            if any(p.search(name) for p in pats):
+                if name in out:
+                    raise PnoiseError(f"{path}: {name} printed twice")
+                out[name] = [v * v, 0.0]
+    for name, v in entries:
+        dev = owner(name)
+        if dev in out and FLICKER_PART.search(name[len(dev) + 1:]):
+            out[dev][1] += v * v
     if not out:
         raise PnoiseError(f"{path}: no contribution matches {include}")
-    return out
+    return {d: tuple(s) for d, s in out.items()}
 
 
 def read_spectrum(path):
@@ -308,89 +368,132 @@ def read_spectrum(path):
     raise PnoiseError(f"{path}: no onoise_spectrum")
 
 
-def estimate(meta, isf_p, s_white, s_flick, v_core, v_tune):
-    """The estimate and its terms, in dBc/Hz.
+def coherent(gp, gn, sp, sn, ss):
+    """|gp I_p + gn I_n|^2 from the densities of I_p, I_n and I_p + I_n."""
+    return max(gp * gp * sp + gn * gn * sn + gp * gn * (ss - sp - sn), 0.0)
 
-    isf_p: [(x, dphi/dq)] for node p; s_white[k][i], s_flick[k][i]: A^2/Hz at phase
-    2 pi i / N for node k; v_core, v_tune: V/sqrt(Hz) at df.
+
+def flicker_amplitudes(sp, sn, ss):
+    """Signed amplitudes (a, b) into tankp and tankn of one device over the cycle: the
+    node it reaches most keeps a positive sign, the other the sign of the correlation
+    (S_s - S_p - S_n) / 2 summed over the cycle. Both signs hold over the whole cycle:
+    where one amplitude is zero the phase's own correlation says nothing."""
+    corr = 1.0 if sum(s - p - n for p, n, s in zip(sp, sn, ss)) >= 0.0 else -1.0
+    a = [math.sqrt(p) for p in sp]
+    b = [math.sqrt(n) for n in sn]
+    if sum(sp) >= sum(sn):
+        return a, [corr * x for x in b]
+    return [corr * x for x in a], b
+
+
+def estimate(meta, isf, white, flick, v_core, v_tune):
+    """The estimate and its terms in dBc/Hz, with each device's share.
+
+    isf: Gamma_p / qmax as a function of phase (rad/C); white[d], flick[d]: for each
+    device a tuple (S_p, S_n, S_s) of lists over the n_phase phases, A^2/Hz, at f0 and
+    (flicker parts) at df; v_core, v_tune: V/sqrt(Hz) at df.
     """
     n = meta["n_phase"]
     dw = 2 * math.pi * meta["df"]
-    white = flick = 0.0
-    terms = {}
-    isf = fourier_fit(isf_p)
-    for k in meta["nodes"]:
-        shift = 0.0 if k == "p" else math.pi
-        g = [isf(2 * math.pi * i / n + shift) for i in range(n)]
-        w = sum(gi * gi * s for gi, s in zip(g, s_white[k])) / n
-        f = (sum(gi * math.sqrt(max(s, 0.0)) for gi, s in zip(g, s_flick[k])) / n) ** 2
-        white += w
-        flick += f
-    l_w = white / (2 * dw * dw)
-    l_f = flick / (2 * dw * dw)
+    xs = [2 * math.pi * i / n for i in range(n)]
+    gp = [isf(x) for x in xs]
+    gn = [isf(x + math.pi) for x in xs]
+    w_dev, f_dev = {}, {}
+    for d, (sp, sn, ss) in white.items():
+        w_dev[d] = sum(coherent(gp[i], gn[i], sp[i], sn[i], ss[i]) for i in range(n)) / n
+    for d, (sp, sn, ss) in flick.items():
+        a, b = flicker_amplitudes(sp, sn, ss)
+        f_dev[d] = (sum(gp[i] * a[i] + gn[i] * b[i] for i in range(n)) / n) ** 2
+    norm = 2 * dw * dw
+    l_w = sum(w_dev.values()) / norm
+    l_f = sum(f_dev.values()) / norm
     l_vc = (meta["kpush_hz_per_v"] * v_core) ** 2 / (2 * meta["df"] ** 2)
     l_vt = (meta["kvco_hz_per_v"] * v_tune) ** 2 / (2 * meta["df"] ** 2)
-    tot = l_w + l_f + l_vc + l_vt
 
     def db(x):
         return 10 * math.log10(x) if x > 0 else -400.0
 
-    terms.update(l1m_dbc=db(tot), l_white_dbc=db(l_w), l_flicker_dbc=db(l_f),
-                 l_vcore_dbc=db(l_vc), l_vtune_dbc=db(l_vt))
-    return terms
+    terms = dict(l1m_dbc=db(l_w + l_f + l_vc + l_vt), l_white_dbc=db(l_w),
+                 l_flicker_dbc=db(l_f), l_vcore_dbc=db(l_vc), l_vtune_dbc=db(l_vt))
+    return terms, w_dev, f_dev
 
 
-def run(dirname, include, flicker_include=None):
+def run(dirname, include):
+    """All figures, and the devices' shares of the white and flicker terms."""
     meta = read_meta(os.path.join(dirname, "pn_meta.txt"))
+    t_inj = read_injections(os.path.join(dirname, "pn_inj.txt"), meta["n_inj"])
     t, v = read_wrdata(os.path.join(dirname, "pn_tran.txt"))
     tr, vr = read_wrdata(os.path.join(dirname, "pn_tran_ref.txt"))
-    t_inj = [meta["t_inj0"] + j * meta["t_space"] for j in range(meta["n_inj"])]
-    steps = extract_isf(t, v, tr, vr, t_inj, meta["t0"])
-    isf_p = [(x, d / meta["dq"]) for x, d in steps]
-    fpats = [re.compile(p) for p in (flicker_include or include)]
-    sw_p, sf_p = [], []
-    for i in range(meta["n_phase"]):
-        sw = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_w.txt"), include)
-        sf = read_noise(os.path.join(dirname, f"pn_nz_{i}_p_f.txt"), include)
-        sw_p.append(sum(sw.values()))
-        # flicker: each selected device's excess density at df over that at f0; the
-        # rest (resistors, the inductor) is white, and its density at df differs from
-        # that at f0 only through the frozen circuit's impedances, not as noise that
-        # reaches the tank
-        sf_p.append(sum(max(sf[d] - sw.get(d, 0.0), 0.0) for d in sf
-                        if any(p.search(d) for p in fpats)))
-    # tankn: tankp's noise half a cycle later (symmetric core)
-    half = meta["n_phase"] // 2
-    s_white = {"p": sw_p, "n": sw_p[half:] + sw_p[:half]}
-    s_flick = {"p": sf_p, "n": sf_p[half:] + sf_p[:half]}
+    steps = extract_isf(t, v, tr, vr, t_inj)
+    gap = check_coverage([x for x, _, _ in steps])
+    isf_p = [(x, d / meta["dq"]) for x, d, _ in steps]
+    isf = fourier_fit(isf_p)
+
+    n = meta["n_phase"]
+    white, flick = {}, {}
+    for i in range(n):
+        for fr in ("w", "f"):
+            per = {r: read_noise(os.path.join(dirname, f"pn_nz_{i}_{r}_{fr}.txt"), include)
+                   for r in READOUTS}
+            devs = set(per["p"])
+            if set(per["n"]) != devs or set(per["s"]) != devs:
+                raise PnoiseError(f"phase {i}: the three readouts at {fr} list different devices")
+            for d in devs:
+                dest = white if fr == "w" else flick
+                k = 0 if fr == "w" else 1
+                rows = dest.setdefault(d, ([None] * n, [None] * n, [None] * n))
+                for r, row in zip(READOUTS, rows):
+                    row[i] = per[r][d][k]
+    for dest in (white, flick):
+        for d, rows in dest.items():
+            if any(x is None for row in rows for x in row):
+                raise PnoiseError(f"{d}: not found at every phase")
     vc = [read_spectrum(os.path.join(dirname, f"pn_nz_s{j}_vcore_f.txt")) for j in range(meta["n_supply"])]
     vt = [read_spectrum(os.path.join(dirname, f"pn_nz_s{j}_vtune_f.txt")) for j in range(meta["n_supply"])]
     v_core = math.sqrt(sum(x * x for x in vc) / len(vc))
     v_tune = math.sqrt(sum(x * x for x in vt) / len(vt))
-    terms = estimate(meta, isf_p, s_white, s_flick, v_core, v_tune)
-    fit = fourier_fit(isf_p)
-    resid = [d - fit(x) for x, d in isf_p]
-    g = [fit(2 * math.pi * i / 64) for i in range(64)]
+    terms, w_dev, f_dev = estimate(meta, isf, white, flick, v_core, v_tune)
+    resid = [d - isf(x) for x, d in isf_p]
+    g = [isf(2 * math.pi * i / 64) for i in range(64)]
+    terms["kpush_mhz_per_v"] = meta["kpush_hz_per_v"] / 1e6
+    terms["vcore_noise_nv"] = v_core * 1e9
+    terms["kvco_mhz_per_v"] = meta["kvco_hz_per_v"] / 1e6
+    terms["vtune_noise_nv"] = v_tune * 1e9
     terms["isf_points"] = len(isf_p)
+    terms["isf_max_gap_rad"] = gap
     terms["isf_fit_rms_per_c"] = math.sqrt(sum(x * x for x in g) / len(g))
     terms["isf_resid_rms_per_c"] = math.sqrt(sum(r * r for r in resid) / len(resid))
-    terms["vcore_noise_nv"] = v_core * 1e9
-    terms["vtune_noise_nv"] = v_tune * 1e9
-    terms["kpush_mhz_per_v"] = meta["kpush_hz_per_v"] / 1e6
-    terms["kvco_mhz_per_v"] = meta["kvco_hz_per_v"] / 1e6
-    return terms
+    terms["noise_mirror_err_pct"] = mirror_error(white, n)
+    return terms, w_dev, f_dev
+
+
+def mirror_error(white, n):
+    """How far tankn's white density at x is from tankp's at x + pi, in % of the mean:
+    the check on Gamma_n(x) = Gamma_p(x + pi)."""
+    sp = [sum(rows[0][i] for rows in white.values()) for i in range(n)]
+    sn = [sum(rows[1][i] for rows in white.values()) for i in range(n)]
+    mean = sum(sp) / n
+    if mean <= 0:
+        return 0.0
+    err = [sn[i] - sp[(i + n // 2) % n] for i in range(n)]
+    return 100 * math.sqrt(sum(e * e for e in err) / n) / mean
+
+
+def shares(dev):
+    tot = sum(dev.values())
+    top = sorted(dev.items(), key=lambda kv: -kv[1])[:3]
+    if tot <= 0:
+        return "none"
+    return ", ".join(f"{d} {100 * s / tot:.0f} %" for d, s in top)
 
 
 def main(argv):
     args = argv[1:]
-    include, flicker = [], []
-    dirname = None
+    include, dirname = [], None
     while args:
         a = args.pop(0)
         if a == "--include" and args:
             include.append(args.pop(0))
-        elif a == "--flicker-include" and args:
-            flicker.append(args.pop(0))
         elif dirname is None and not a.startswith("-"):
             dirname = a
         else:
@@ -400,12 +503,14 @@ def main(argv):
         print("usage: pnoise.py DIR --include REGEX [...]", file=sys.stderr)
         return 2
     try:
-        terms = run(dirname, include, flicker or None)
+        terms, w_dev, f_dev = run(dirname, include)
     except PnoiseError as exc:
         print(f"pnoise: error: {exc}", file=sys.stderr)
         return 1
     print("note: phase noise is an ESTIMATE (impulse sensitivity function from charge "
           "injection in transient, noise densities from .noise at frozen points)")
+    print(f"note: white term, largest devices: {shares(w_dev)}")
+    print(f"note: flicker term, largest devices: {shares(f_dev)}")
     for k, v in terms.items():
         print(f"{k} = {v:.6g}")
     return 0

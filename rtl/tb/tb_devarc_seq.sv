@@ -1,31 +1,21 @@
 `timescale 1ns / 1ps
-// Self-checking bench of devarc_seq (Icarus). Fixed stimulus; prints "failures = N".
-// It looks at the ports and at the gated clock dut.gclk only, so the same bench runs on the
-// RTL and on the synthesised netlist (both with the kit's cell models). Default parameters.
-//   (a) full runs, en at 8 phases: REG N_REG, kick one cycle, SETTLE N_SET, RUN, en low ->
-//       out_en/ready, then det_en, then reg_en fall one edge apart -> clock stopped
-//   (b) short en pulses (inside one clk32 phase, 1.2 cycles, over one rising edge, 2-5 cycles)
-//       and a sweep of widths and phases: never out_en/ready, clock stopped in OFF after
-//   (c) en dropped in REG, CORE, SETTLE, RUN, FAULT (DR-8); timeout to FAULT; reset in CORE
-//   (d) rst_n in the middle of CORE, and a reset with en low
-// Checked throughout: outputs move only on a rising gclk edge or by reset; never X after reset;
-// out_en == ready; out_en only with reg_en and det_en; fault never with out_en; gclk rises only
-// with clk32 (or en/rst_n while clk32 is high) and falls only with clk32; out_en/ready never rise
-// on the second or a later gated edge after en fell. On the RTL (no GL define) also: out_en and
-// ready only while en_s is high, and an edge that sees en_s low leaves every state for STOP.
+// tb_devarc_seq: self-checking bench of devarc_seq on the RTL and on the gate-level netlist
 module tb_devarc_seq;
   localparam real TCK = 31.25;           // clk32, 32 MHz
   localparam int  N_REG = 8, N_TO = 16, N_SET = 2;
 
   logic clk32 = 1'b0, rst_n = 1'b1, en = 1'b0, ready_a = 1'b0;
-  logic reg_en, fast_en, kick, det_en, out_en, ready, fault;
+  logic reg_en, fast_en, run_lvl, kick, det_en, out_en, ready, fault;
   int   failures = 0;
+  localparam int O_REG = 7, O_FAST = 6, O_RUNL = 5, O_KICK = 4, O_DET = 3, O_OUT = 2, O_RDY = 1,
+                 O_FAULT = 0;
 
   devarc_seq dut (.*);
 
   always #(TCK / 2) clk32 = ~clk32;
 
-  wire [6:0] outs = {reg_en, fast_en, kick, det_en, out_en, ready, fault};
+  // ports and dut.gclk only, so the same bench runs on the RTL and on the netlist
+  wire [7:0] outs = {reg_en, fast_en, run_lvl, kick, det_en, out_en, ready, fault};
 
   task automatic check(input bit c, input string msg);
     if (!c) begin
@@ -34,7 +24,7 @@ module tb_devarc_seq;
     end
   endtask
 
-  // ---- monitors ----------------------------------------------------------------------------------
+  // monitors
   realtime t_gedge = -1.0;
   int      gedges = 0;
   always @(posedge dut.gclk) begin
@@ -51,15 +41,36 @@ module tb_devarc_seq;
     check(out_en === ready, "out_en and ready differ");
     check(!(out_en && !(reg_en && det_en)), "out_en without reg_en and det_en");
     check(!(fault && out_en), "fault with out_en");
+    check(!(run_lvl && !(reg_en && det_en)), "run_lvl without reg_en and det_en");
+    check(!(out_en && !run_lvl), "out_en without run_lvl");
+    check(!(fault && run_lvl), "fault with run_lvl");
   end
 
-  // DR-8: out_en/ready may rise after en fell only on the first gated edge after the fall (its
+  // run_lvl rises only on the edge that leaves CORE for SETTLE (fast_en and det_en stay high,
+  // out_en low) and falls only with det_en; levels sampled mid-cycle on the falling gclk edge
+  logic [7:0] outs_mid = '0;
+  always @(negedge dut.gclk) outs_mid = outs;
+  always @(posedge dut.gclk) if (mon_on && rst_n) #0.5 begin
+    if (!outs_mid[O_RUNL] && run_lvl) begin
+      check(outs_mid[O_FAST] && outs_mid[O_DET] && !outs_mid[O_KICK] && fast_en && det_en
+            && !out_en, "run_lvl rose off the CORE to SETTLE edge");
+`ifndef GL
+      check(dut.st == 3'd3, "run_lvl rose outside SETTLE");
+`endif
+    end
+    if (outs_mid[O_RUNL] && !run_lvl)
+      check(outs_mid[O_DET] && !det_en, "run_lvl fell without det_en");
+  end
+
+  // out_en/ready may rise after en fell only on the first gated edge after the fall (its
   // synchroniser flop samples en low on that edge; the state decided on it still saw en high).
   // A rise on any later edge counts in late_out; the pulses of (b) must raise neither at all.
   bit en_fell = 1'b0;
   int g_fall = 0, late_out = 0, out_rises = 0;
   always @(negedge en) begin en_fell = 1'b1; g_fall = gedges; end
   always @(posedge en) en_fell = 1'b0;
+  int lvl_rises = 0;
+  always @(posedge run_lvl) lvl_rises++;
   always @(posedge out_en or posedge ready) begin
     out_rises++;
     #0.1 if (en_fell && gedges - g_fall >= 2) late_out++;
@@ -88,7 +99,7 @@ module tb_devarc_seq;
   always @(negedge dut.gclk) if (mon_on)
     check(clk32 === 1'b0 || rst_n === 1'b0, "gclk fell while clk32 is high (short pulse)");
 
-  // ---- tasks -------------------------------------------------------------------------------------
+  // tasks
   // within 4 periods the clock must stop, and stay stopped for 20 with every output low
   task automatic expect_rest(input string tag);
     int g0;
@@ -96,12 +107,11 @@ module tb_devarc_seq;
     g0 = gedges;
     #(20 * TCK);
     check(gedges == g0, {tag, ": gated clock still running"});
-    check(outs === 7'b0, {tag, ": outputs not low"});
+    check(outs === 8'b0, {tag, ": outputs not low"});
     check(dut.gclk === 1'b0, {tag, ": gclk not low"});
   endtask
 
   // gated rising edges from now until output bit b of outs equals v (Icarus has no ref ports)
-  localparam int O_REG = 6, O_FAST = 5, O_KICK = 4, O_DET = 3, O_OUT = 2, O_RDY = 1, O_FAULT = 0;
   task automatic edges_until(input int b, input logic v, output int n);
     int g0;
     g0 = gedges;
@@ -111,8 +121,9 @@ module tb_devarc_seq;
 
   // one en pulse: start at phase ph (ns after a rising clk32 edge), width w
   task automatic pulse(input real ph, input real w, input string tag);
-    int lo, ro, g0;
+    int lo, ro, lr, g0;
     ro = out_rises;
+    lr = lvl_rises;
     @(posedge clk32);
     #(ph);
     g0 = gedges;
@@ -124,11 +135,12 @@ module tb_devarc_seq;
     check(gedges - g0 >= 2, {tag, ": the pulse did not start the gated clock"});
     expect_rest(tag);
     check(late_out == lo && out_rises == ro, {tag, ": out_en/ready rose"});
+    check(lvl_rises == lr, {tag, ": run_lvl rose"});
     check(!$isunknown(outs) && outs == 0, {tag, ": outputs"});
   endtask
 
-  // ---- stimulus ----------------------------------------------------------------------------------
-  int      n, n_reg, n_core, n_set;
+  // stimulus
+  int      n, n_reg, n_core, n_lvl, n_set;
   real     widths[8] = '{0.2, 3.0, 10.0, 20.0, 37.5, 62.5, 100.0, 156.25};
   realtime t_en, t_rdy;
 
@@ -138,7 +150,7 @@ module tb_devarc_seq;
     #1 rst_n = 1'b0;
     #1;
     mon_on = 1'b1;
-    check(outs === 7'b0, "outputs unknown or high in reset");
+    check(outs === 8'b0, "outputs unknown or high in reset");
     #(4 * TCK);
     check(gedges == 0, "gated clock runs in reset");
     rst_n = 1'b1;
@@ -151,18 +163,25 @@ module tb_devarc_seq;
       t_en = $realtime;
       en = 1'b1;
       wait (reg_en === 1'b1);
-      check(fast_en === 1'b1 && outs[4:0] == 0, "REG outputs");
+      check(fast_en === 1'b1 && outs[5:0] == 0, "REG outputs");
       edges_until(O_DET, 1'b1, n_reg);
       check(n_reg == N_REG, $sformatf("REG lasted %0d cycles", n_reg));
       check(kick === 1'b1 && fast_en === 1'b1, "kick not raised on CORE entry");
       edges_until(O_KICK, 1'b0, n);
       check(n == 1, $sformatf("kick lasted %0d cycles", n));
+      check(run_lvl === 1'b0, "run_lvl in CORE");
       fork
         begin #150 ready_a = 1'b1; end
-        edges_until(O_OUT, 1'b1, n_core);
+        begin
+          edges_until(O_RUNL, 1'b1, n_lvl);
+          edges_until(O_OUT, 1'b1, n_set);
+        end
       join
+      n_core = n_lvl + n_set;
       t_rdy = $realtime;
-      check(ready === 1'b1 && fast_en === 1'b0 && reg_en && det_en && !fault, "RUN outputs");
+      check(n_set == N_SET, $sformatf("run_lvl to out_en %0d cycles", n_set));
+      check(ready === 1'b1 && fast_en === 1'b0 && run_lvl && reg_en && det_en && !fault,
+            "RUN outputs");
       // ready_a at 150 ns after det_en: 5 cycles, 2 sync, SETTLE (2), + one for the alignment
       check(n_core >= 8 && n_core <= 10, $sformatf("det_en to out_en %0d cycles", n_core));
       $display("run %0d: en -> ready %.2f ns (REG %0d, det_en -> ready %0d cycles)",
@@ -174,9 +193,9 @@ module tb_devarc_seq;
       en = 1'b0;
       edges_until(O_OUT, 1'b0, n);
       check(n == 2, $sformatf("en low to out_en low %0d edges", n));
-      check(ready === 1'b0 && det_en && reg_en, "STOP step 1");
+      check(ready === 1'b0 && det_en && run_lvl && reg_en, "STOP step 1");
       edges_until(O_DET, 1'b0, n);
-      check(n == 1 && reg_en === 1'b1, "STOP step 2");
+      check(n == 1 && run_lvl === 1'b0 && reg_en === 1'b1, "STOP step 2");
       edges_until(O_REG, 1'b0, n);
       check(n == 1, "STOP step 3");
       ready_a = 1'b0;
@@ -223,18 +242,20 @@ module tb_devarc_seq;
     // det_en: 1 rdy_s1, 2 rdy_s (en_s1 low), 3 CORE -> SETTLE (en_s low), 4 SETTLE -> STOP
     en = 1'b1;
     wait (det_en === 1'b1);
+    n = lvl_rises;
     ready_a = 1'b1;
     @(posedge dut.gclk);
     #1 en = 1'b0;
     #(16 * TCK);
     ready_a = 1'b0;
+    check(lvl_rises == n + 1, "en low in SETTLE: SETTLE not entered (run_lvl)");
     expect_rest("en low in SETTLE");
     // FAULT: no ready_a for N_TO cycles
     en = 1'b1;
     wait (det_en === 1'b1);
     edges_until(O_FAULT, 1'b1, n);
     check(n == N_TO, $sformatf("CORE to FAULT %0d cycles", n));
-    check(reg_en && det_en && !fast_en && !out_en && !kick, "FAULT outputs");
+    check(reg_en && det_en && !fast_en && !run_lvl && !out_en && !kick, "FAULT outputs");
     ready_a = 1'b1;                    // a late ready_a does not leave FAULT
     #(10 * TCK);
     check(fault === 1'b1 && out_en === 1'b0, "FAULT left on a late ready_a");
@@ -250,9 +271,9 @@ module tb_devarc_seq;
     wait (det_en === 1'b1);
     #(TCK + 3);
     rst_n = 1'b0;
-    #0.01 check(outs === 7'b0, "reset did not clear the outputs at once");
+    #0.01 check(outs === 8'b0, "reset did not clear the outputs at once");
     #(4 * TCK);
-    check(outs === 7'b0, "outputs in reset");
+    check(outs === 8'b0, "outputs in reset");
     rst_n = 1'b1;
     edges_until(O_DET, 1'b1, n);
     check(n >= N_REG + 2 && n <= N_REG + 4, $sformatf("restart after reset: %0d edges", n));

@@ -1,22 +1,17 @@
 `timescale 1ns / 1ps
-// Reset test of devarc_seq (Icarus): the flops power up unknown; from the first assertion of
-// rst_n on, every output is sampled every 0.25 ns and counted if it is X or Z. Fixed stimulus:
-// reset with en low and with en high, release at both clk32 phases, reset in the middle of
-// CORE and of RUN, a short reset pulse. Prints "unknown_outputs = N" (samples with an unknown
-// output) and "failures = N" (outputs not low while rst_n is low). Ports and dut.gclk only, so
-// it runs on the RTL and on the synthesised netlist alike.
+// tb_devarc_seq_reset: unknown outputs of devarc_seq from the first reset on
 module tb_devarc_seq_reset;
   localparam real TCK = 31.25;
 
   logic clk32 = 1'b0, rst_n = 1'b1, en = 1'b0, ready_a = 1'b0;
-  logic reg_en, fast_en, kick, det_en, out_en, ready, fault;
+  logic reg_en, fast_en, run_lvl, kick, det_en, out_en, ready, fault;
   int   unknown_outputs = 0, failures = 0;
 
   devarc_seq dut (.*);
 
   always #(TCK / 2) clk32 = ~clk32;
 
-  wire [6:0] outs = {reg_en, fast_en, kick, det_en, out_en, ready, fault};
+  wire [7:0] outs = {reg_en, fast_en, run_lvl, kick, det_en, out_en, ready, fault};
 
   bit armed = 1'b0;   // from the first reset on
   always #0.25 if (armed) begin
@@ -24,7 +19,7 @@ module tb_devarc_seq_reset;
       unknown_outputs++;
       if (unknown_outputs <= 10) $display("unknown output %b at %.2f ns", outs, $realtime);
     end
-    if (!rst_n && outs !== 7'b0) begin
+    if (!rst_n && outs !== 8'b0) begin
       failures++;
       if (failures <= 10) $display("output %b in reset at %.2f ns", outs, $realtime);
     end

@@ -76,12 +76,39 @@ bench at the named corner unless said otherwise.
 - **pdown did not finish in 15 minutes.** Cause: the full wake-up inside the 5.4 us run
   (the core oscillating for about 900 ns with the gate-level sequencer as transistors).
   Fix: the full run and the current after it moved to a bench of their own, pdown_run.
+- **pdown_run did not finish in 11 minutes.** Cause: the whole macro oscillating at a 20 ps
+  step through the full run. Fix: pdown_run holds the gate-level sequencer alone, with the
+  macro's kit drivers as its loads and ready_a from a kit cell at a fixed time, on its own
+  source (about 2-3 minutes at a 1 ns maximum step); pdown gives the sequencer its own
+  source, and the two currents are added in a goal.
 - **pnoise at slow, code 7 gave no value: no operating point for the ibias step of the
   Kpush run (+10 %), neither from scratch nor altered in place.** Fix: the step is -5 %,
   altered in place from run 1's solution.
 - **pnoise at fast, code 0 printed -10.5 dBc/Hz (CI run, 2026-12-23), white term -16.5
   dBc/Hz.** Not a figure of the circuit: the ISF extraction from the two transients failed
   there (cause not analysed yet). Stands open in signoff/pending.
+- **pnoise at fast, codes 0 and 7: all packets within 6.0 to 0.4 rad of the cycle (-10.5 and
+  -39.0 dBc/Hz).** Cause: the packets were spaced 4.03125 periods apart with a period
+  measured while vcore still settled (0.8 % off), so their phases stopped walking round the
+  cycle, and a Fourier fit of the cluster is free everywhere else. Fix: each packet at a
+  chosen phase after a rising crossing of run 1 itself, the phases spread evenly; the post
+  step fails when the ISF's points leave an eighth of the cycle empty. Fast codes 0 and 7
+  now leave at most 0.44 rad empty.
+- **pnoise's white term 2.6 dB below kT / (Rp Cd^2 A^2 dw^2) on an ideal differential
+  tank.** Cause: the inductor's loss drives one current into tankp and out of tankn, which
+  the estimator counted as two independent sources; flicker was one density summed over
+  devices before the square root. Fix: .noise of I(tankp), I(tankn) and their sum at each
+  frozen phase, and the coherent sum device by device; flicker from each device's own
+  flicker parts, cycle-mean by device.
+- **The first ideal-tank run through the bench's steps came out 3.5 dB high.** Cause: the
+  packet's PWL (5 ps ramps, 10 ps flat) carries 15 ps times its current, which was set to
+  dq / 10 ps: 1.5 dq. Fix: dq / 15 ps; the ngspice known-answer test now holds the charge.
+- **altermod with two models in one command changed only the first ('excess parameter name
+  tlevc ignored'), and an ngspice alias runs one command only.** Fix: a foreach over the
+  list of models.
+- **A device's flicker sign taken phase by phase flipped where its amplitude into one node
+  was zero.** Fix: one sign of the correlation for the whole cycle (a test where the larger
+  node changes over the cycle).
 - **.noise failed at the frozen points ('ac input not found', then no data).** Causes: the
   input source had no AC value; a .save line limited the noise plot. Fixes: a dedicated
   input source with ac 1; save in the control block for the transients only.
