@@ -1,13 +1,11 @@
 core_osc: differential swing of the drawn devarc_core alone with the 2 nH inductor model, at one band code
 * The core as extracted, the off-core inductor between tankp and tankn, and no regulator: vcore
 * comes from a bench replica stack (the regulator's reference, PMOS and NMOS diodes in series fed
-* by i_run) through a unity-gain E source and 1 ohm, with 40 pF of decoupling, so that the level
+* by i_run, the running replica's 6.5 uA) through a unity-gain E source and 1 ohm, with 40 pF of decoupling, so that the level
 * follows the corner. vtune mid through 10 kohm, the code bits through 1 kohm, the kick from a kit
 * buffer at 1 ns for 2 ns. signoff sets code (0..7). Prints vdiff_pp_mv, the peak-to-peak of
-* tankp - tankn over 35-40 ns, and vcore_v. At fast code 7 the swing still grows until about
-* 25 ns (a few mV from the kick at the running level): the window lies past that, so that the
-* figure is the held swing and not the start-up time.
-.param code=0 i_run=6u
+* tankp - tankn over 35-40 ns, and vcore_v.
+.param code=0 i_run=6.5u
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)}
 XDUT tankp tankn vcore vtune code0 code1 code2 kick 0 devarc_core
 XL tankp tankn devarc_ind
@@ -30,8 +28,9 @@ RC1 c1s code1 1k
 VC2 c2s 0 {b2*vdd}
 RC2 c2s code2 1k
 VDDL vddl 0 {vdd}
-VKI kin 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
-XKB kin kick vddl 0 sg13g2_buf_1
+VKI kis 0 pulse(0 {vdd} 1n 100p 100p 2n 1)
+RKI kis kin 1k
+XKB kick kin vddl 0 sg13g2_buf_1
 
 .option method=gear
 .save v(tankp) v(tankn) v(vcore)

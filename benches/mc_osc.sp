@@ -20,7 +20,7 @@ mc_osc: regulator, replica and core oscillating at the highest capacitance
 *   vcore_v, vrr_v, vg_v, icore_ma (mean current into the core from vcore)
 * The kit's hv varactor diode needs tlevc = 1 above about 60 C (see ldo_loop.sp).
 .include $ROOT/ip/devarc_reg.sp
-.param tstop=75n t0={tstop-5n}
+.param tstop=60n t0={tstop-5n}
 .csparam tstop={tstop} t0={t0}
 
 Vdda vdda_s 0 {vdda}
@@ -32,10 +32,10 @@ Rb ibias 0 10meg
 Vre re_s 0 {vdd}
 Rre re_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
-Vfe fe_s 0 PWL(0 {vdd} 30n {vdd} 30.1n 0)
+Vfe fe_s 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
-Vrl rl_s 0 PWL(0 0 15n 0 15.1n {vdd})
+Vrl rl_s 0 PWL(0 0 10n 0 10.1n {vdd})
 Rrl rl_s rl_a 1k
 Xbrl run_lvl rl_a vdd 0 sg13g2_buf_1
 XR vdda vdd 0 ibias reg_en fast_en run_lvl vcore_r ib_det ib_comp devarc_reg

@@ -3,7 +3,8 @@ Devarc design review
 
 The plan (architecture revision 2) was reviewed before design work by reviewers who
 had no part in it, working concrete cases by hand; a second review of the plan added
-R2-1 to R2-3. Each row gives the failing case, its severity, the fix taken in this
+R2-1 to R2-3. The first circuit was then reviewed as built (R3-1 to R3-8) and the plan's
+revision 3 by a reviewer who had no part in it (R3-9 to R3-13). Each row gives the failing case, its severity, the fix taken in this
 project, and the test or run here that covers it. "Run" names a bench of
 ``signoff/devarc.toml``; rows not yet covered say so.
 
@@ -111,5 +112,101 @@ project, and the test or run here that covers it. "Run" names a bench of
        both synchroniser flops low.
      - Icarus bench on the RTL and the gate-level netlist (short pulses, full
        runs); ``pdown`` after short en pulses (row powerdown_after_pulses);
-       ``benches/pdown_run.sp`` after a full run is built but too slow for CI
-       (signoff/pending).
+       ``pdown_run`` (the gate-level sequencer alone) after a full run (R3-5).
+   * - R3-1
+     - One supply level sized for the start-up margin at ss 85 C puts the
+       oscillating, voltage-limited core at 3.9 mA at typical: 7.62 mW against
+       5.5 mW.
+     - blocks a binding row
+     - Two levels: a start-up replica (20 uA, 1.92 mA quiescent) in REG and CORE,
+       a running replica (6.5 uA) for SETTLE and RUN, selected at the
+       amplifier's reference input by the new sequencer output run_lvl; the core
+       keeps running at the lower level. The margin row is judged at the
+       start-up level, power and the tank rows at the running level.
+     - ``top`` (power, wake-up, amplitude at ungating), ``margin``, ``codestep``
+       (code 0 to 7 and back in RUN, row codestep_holds) at every corner.
+   * - R3-2
+     - The supply term (Kpush times vcore's noise at 1 MHz) is the largest term
+       of the phase noise at every point.
+     - blocks a binding row
+     - Measured where the pushing comes from (varactor gates on a fixed bias: -13 %;
+       bank bias held: none; the rest is the pairs' amplitude-dependent
+       capacitance) and lowered vcore's noise instead: the reference select's
+       channel (12 nV/rtHz) widened, the reference filter on a 1 Mohm rhigh
+       (3.4 nV/rtHz).
+     - ``pnoise`` prints every term at every corner and code.
+   * - R3-3
+     - The inductor's loss, one current into tankp and out of tankn, was counted
+       as two independent sources; flicker was lumped before the square root.
+     - degrades the estimate
+     - Device by device coherent sum of both tank nodes at each frozen phase;
+       flicker device by device.
+     - ``tests/test_pnoise.py``: synthetic known answers and the ngspice ideal
+       tank (tests/cases/ideal_tank.cir) within 1 dB.
+   * - R3-4
+     - Clustered injection phases gave an ISF fit printed as -10.5 and -39.0
+       dBc/Hz.
+     - blocks a binding row
+     - Packets placed from the reference run's own crossings; an ISF with an
+       empty eighth of the cycle is an error.
+     - ``tests/test_pnoise.py`` (a clustered case must fail).
+   * - R3-5
+     - The current after a full run and the logic's running power were judged
+       nowhere.
+     - degrades
+     - ``pdown_run``: the gate-level sequencer alone as kit-cell transistors
+       through a full run; its currents are added to pdown's analog current and
+       to top's power in two goals.
+     - ``pdown_run`` (row pdown_run_sequence, goals powerdown_after_run_ua and
+       power_with_logic_mw).
+   * - R3-6
+     - The band sat high: f_min 2.415 GHz at fast.
+     - blocks a binding row
+     - Re-centred after the running level and the drawn core: trim MIMs 35.5 um.
+     - ``tuning`` at every corner on the extracted core.
+   * - R3-7
+     - The kick's necessity was not shown.
+     - degrades
+     - ``kick``: the core at rest with the kick and with it held low; the held
+       run does not start by the time the kicked one swings half its final
+       swing (it starts later, from the solver's own error).
+     - ``kick`` (rows kick_needed, kick_starts) at every corner.
+   * - R3-8
+     - Sources began with port summaries and long defences of routine sizes.
+     - degrades
+     - A title line, bare step labels, a short reason beside each device whose
+       size is not routine.
+     - Read of ip/, rtl/, benches/.
+   * - R3-9
+     - Stepping one replica's current leaves a residual on the bypassed 6 pF
+       filter capacitor.
+     - blocks a binding row
+     - Two replica stacks; the filter is charged at the running level from REG
+       on and bypassed until RUN; the step switches the amplifier's reference.
+       The bypass gate's NMOS and PMOS are equal in width so that their overlap
+       charges cancel (60u against 20u left 6.5 mV).
+     - ``mc_osc`` at slow, -40 and 85 C, 30 samples (supply_tracking); ``startup``
+       prints t_vfil_ns.
+   * - R3-10
+     - The running level moves every code up by about 2 %.
+     - blocks binding rows
+     - The trim set at each corner's running vcore (R3-6).
+     - ``tuning`` at every corner; ``top`` at typical.
+   * - R3-11
+     - The pushing allocation is out of reach by the varactor's bias alone.
+     - degrades
+     - vcore's noise lowered (R3-2); the pairs' share of the pushing measured.
+     - ``pnoise`` (kpush_mhz_per_v, vcore_noise_nv).
+   * - R3-12
+     - At the running level the vcore pole falls towards the loop's crossing.
+     - degrades
+     - ``ldo_loop`` measures every state and level: run, wake (start-up level),
+       settle, fault (.ac); pm_deg is the worst.
+     - ``ldo_loop`` at every corner.
+   * - R3-13
+     - A whole-macro point with a long settling costs 120-170 s.
+     - degrades
+     - The fixture steps the level at 6 ns and the state at 15 ns; a tuning point
+       runs 42 ns; top's step is bounded by the truncation error (20 ps) rather
+       than a fixed 5 ps.
+     - Each bench's time from the CI run, in the README.

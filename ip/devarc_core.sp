@@ -20,8 +20,8 @@ XVAR2 tankp vtune tankn vss sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
 * fixed trim capacitance: two MIMs in series, top plates on the tank (symmetric); sets the
 * band centre
-XCTP tankp trimm cap_cmim w=35.2u l=35.2u
-XCTN tankn trimm cap_cmim w=35.2u l=35.2u
+XCTP tankp trimm cap_cmim w=35.5u l=35.5u
+XCTN tankn trimm cap_cmim w=35.5u l=35.5u
 * the series node is a virtual ground for the differential mode; rhigh gives it a DC path
 XRT trimm vss vss rhigh w=0.5u l=35u
 

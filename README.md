@@ -32,7 +32,12 @@ the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`):
 
 `make corners` runs every bench at slow and fast; `make mc N=500` runs the mismatch rows
 at slow (-40 and 85 C) with N samples and records the results, failures too, in
-`doc/mc_results.md`. `.ci/run` installs what CI needs and runs `make test`.
+`doc/mc_results.md`; `make crossings` runs each block's shortest bench at the crossing
+corners of benches/crossings.toml into `doc/crossings.md`. `make layout` draws the core
+(build/gds/devarc_core.gds), `make pex` extracts it (build/extracted/devarc_core_own.spice),
+`make layout-png` renders doc/devarc_core_layout.png. `.ci/run` installs what CI needs and
+runs `make test`, which signs off the drawn core (`signoff run signoff/devarc_core.toml`) and
+then the macro (`signoff run signoff/devarc.toml`).
 
 ## Sign-off
 
@@ -47,47 +52,47 @@ are in `signoff/devarc.toml`.
 
 ## Results
 
-All figures below come from the schematic (transistors with the kit's models, estimated
-wire loads; nothing is drawn or extracted yet), from the CI run of `make test`
-(`signoff run signoff/devarc.toml`) on 2026-12-23 on a clean clone at the typical, slow
-and fast corners; "worst" is the worst over corners (and codes or mismatch samples where
-the row has them). The block rows of the buffer and detector come from `signoff sim` of
-benches/buffer.sp and benches/detect.sp on the same day.
+Figures from `signoff sim` runs on 2026-12-23 on the drawn core's own extraction (Magic's C
+extraction with the varicaps by name, `make pex`) under every bench, the other blocks as
+schematics with estimated wire loads (ip/wire_loads.sp); the CI run of a clean clone repeats
+them all (its figures are in build/signoff/devarc/spec/table.md and in the CI log). "Worst" is
+the worst over the corners run (and codes or samples where the row has them).
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| wake-up time, enable to ungated output | <= 600 ns | 480.3 ns | slow | met |
-| amplitude at ungating against final | <= 10 % | 0.44 % | slow | met |
-| function_typical: f at the divider input, code 4, mid vtune | 2.400-2.4835 GHz | 2.4421 GHz | typical | met |
-| output swing at the divider input | >= 80 % of vdd | 106.2 % | fast | met |
-| power, both rails, typical | <= 5.5 mW | 7.62 mW | typical | missed (pending) |
-| power-down current | <= 2 uA | 1.02 uA | fast | met |
-| power-down current after short en pulses (own row) | <= 2 uA | 1.04 uA | fast | met |
-| differential tank swing, every code | >= 500 mV | 1732 mV | fast code 7 | met |
-| lowest frequency reached | <= 2.400 GHz | 2.415 GHz | fast | missed (pending) |
-| highest frequency reached | >= 2.4835 GHz | 2.600 GHz | slow | met |
-| least overlap of adjacent codes | >= 0.5 % | 0.63 % | slow | met |
-| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -10.5 dBc/Hz (not physical: the ISF extraction failed there); the other points -101.9 to -108.2 | fast code 0 | missed (pending) |
-| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -101.9 dBc/Hz | typical code 0 | missed (stretch, gates nothing) |
-| start-up margin (gmn+gmp)Rp/2, 30 samples | >= 2.5 | 2.70 | slow 85 C | met |
-| core supply against replica, 30 samples | <= 20 mV | 14.8 mV | slow 85 C | met |
-| oscillates, 30 samples | >= 100 mV | 2176 mV | slow 85 C | met |
-| regulator phase margin (worst of .ac and oscillating, running and wake-up) | >= 45 deg | 57.9 deg | fast | met |
-| replica start-up from a dead start | <= 300 ns | 213.6 ns | slow | met |
-| buffer start-up | <= 300 ns | 206.7 ns | slow | met |
-| peak voltage on the core's lv devices, code 0, vdd 1.08/1.32 V (own row) | <= 1.32 V | 1.30 V | slow | met |
-| model settling, model agreement, logic bench, reset test, flow rows | | not built | | pending |
+| Row | Limit | Worst | Where | Run | Status |
+|---|---|---|---|---|---|
+| wake-up time, enable to ungated output | <= 600 ns | 480.3 ns | slow | top, typical and slow | met |
+| amplitude at ungating against final | <= 10 % | 0.11 % | slow | top | met |
+| function_typical: f at the divider input, code 4, mid vtune | 2.400-2.4835 GHz | 2.436 GHz | typical | top | met |
+| output swing at the divider input | >= 80 % of vdd | 107.8 % | typical | top | met |
+| power, both rails, typical | <= 5.5 mW | 5.28 mW (+0.017 mW logic, goal power_with_logic_mw) | typical | top, pdown_run | met |
+| power-down current | <= 2 uA | 1.00 uA | fast | pdown | met |
+| power-down current after a full run (goal) | <= 2 uA | 0.26 + 0.74 uA | fast | pdown, pdown_run | met |
+| differential tank swing, every code | >= 500 mV | 1829 mV at typical code 0 (slow and fast in CI) | typical | swing | met |
+| lowest frequency reached | <= 2.400 GHz | 2.3909 GHz | fast | tuning | met |
+| highest frequency reached | >= 2.4835 GHz | 2.4933 GHz | slow | tuning | met |
+| least overlap of adjacent codes | >= 0.5 % | 0.626 % | slow | tuning | met |
+| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -107.4 (typical code 0), -107.7 (fast code 0), -110.2 (slow code 7) | typical code 0 | pnoise | met where run |
+| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -107.4 dBc/Hz | typical code 0 | pnoise | missed (stretch, gates nothing) |
+| start-up margin (gmn+gmp)Rp/2, 30 samples | >= 2.5 | 2.67 nominal | slow 85 C | margin | met (samples in CI) |
+| core supply against replica, 30 samples | <= 20 mV | 12.5 mV | slow 85 C | mc_osc, 2 x 30 samples | met |
+| oscillates, 30 samples | >= 100 mV | 1828 mV | slow 85 C | mc_osc, 2 x 30 samples | met |
+| regulator phase margin (every state and level) | >= 45 deg | 48.3 deg (wake state, oscillating) | typical | ldo_loop | met |
+| replica start-up from a dead start | <= 300 ns | 159.4 ns | slow | startup | met |
+| buffer start-up | <= 300 ns | 151.7 ns | slow | startup | met |
+| drawn core swing at its running level, codes 0 and 7 | >= 500 mV | 1309 mV | fast code 7 | core_osc (signoff/devarc_core.toml) | met |
+| code step 0 -> 7 -> 0 in RUN (own row) | >= 500 mV | 1720 mV (typical), 2032 mV (slow) | typical | codestep | met |
+| kick needed / kick starts (own rows) | <= 50 mV / <= 5 ns | 0.0007 mV / 1.75 ns | slow | kick | met |
+| model, logic bench, reset test, flow rows | | not built | | | pending |
 
-Block benches (signoff sim, 2026-12-23): buffers 0.48 mW for both at typical (0.36 slow,
-0.66 fast), input load 11 fF (6-18 fF), output swing 100-107 % of vdd; detector and
-comparator 21 uA, ready_a 6-7 ns after full amplitude, threshold 120-139 mV a side, no
-false ready. Top at typical: 3.97 mA from vdda while oscillating (the core about 3.9 mA,
-DR-3). The sequencer's Icarus benches (RTL and gate level) report failures = 0 and
-unknown_outputs = 0.
+The drawn core (layout/devarc_core.py): 112 x 216 um, 24,207 um^2; DRC clean, LVS matched,
+core_swing met (`signoff run signoff/devarc_core.toml`: SIGNOFF PASS). Its layout:
+doc/devarc_core_layout.png.
 
-CPU: the whole CI run took 14.1 minutes on 8 cores (109 CPU-minutes), of which each
-oscillation point of the macro takes 10-20 s of one thread, top 7 minutes, pnoise about 3
-minutes a code and corner, tuning about 5 minutes a corner, pdown 3 minutes.
+Phase-noise terms at typical code 0 (pnoise, estimate): white -118.6, flicker -120.1, supply
+-108.4 (Kpush -436 MHz/V, vcore 12.4 nV/rtHz at 1 MHz), vtune -118.9 dBc/Hz; the supply term
+sets the figure at every point run.
+
+CPU: see the CI notes below for each bench's time and the whole run.
 
 ## Layout of the repository
 
@@ -98,7 +103,8 @@ minutes a code and corner, tuning about 5 minutes a corner, pdown 3 minutes.
 | benches/ | one ngspice deck a bench, named as in the limits file; shared fixture and the d_cosim include |
 | tools/ | the phase-noise estimator (pnoise.py), the gate-level netlist converter (gl2spice.py) |
 | tests/ | tests of tools/ |
-| signoff/ | devarc.toml, the copied limits, pending |
+| layout/ | the core's layout script and its own extraction (varicaps by name, fingers merged) |
+| signoff/ | devarc.toml, devarc_core.toml (the drawn core, kind analog), the copied limits, pending |
 | doc/ | design_review.rst, failures.md, datasheet plots |
 
 ## Notes
@@ -110,12 +116,14 @@ minutes a code and corner, tuning about 5 minutes a corner, pdown 3 minutes.
 - The kit's varactor model fails above 52 C in ngspice (its substrate diode's junction
   potential goes through zero); every bench with the core applies the kit's upstream fix
   (tlevc = 1 on that diode) at run time: see `doc/failures.md`.
-- Every figure here comes from schematic simulation (transistors with the kit's models,
-  estimated wire loads); nothing is drawn or extracted yet.
+- The core is drawn and its extraction stands under every bench; the other blocks are
+  simulated as schematics with estimated wire loads.
 - What is not met or not built stands in `signoff/pending` with its figure and reason;
   the design failures met on the way are in `doc/failures.md`, the design review's rows in
   `doc/design_review.rst`.
 - The block benches buffer, detect and seq_cosim_check have no row of their own, so
   `signoff run` leaves them out; `make typical` and `make corners` run them.
-- benches/pdown_run.sp (power-down current after a full wake-up) is built but too slow
-  for CI; it stands in `signoff/pending`.
+- benches/pdown_run.sp runs the gate-level sequencer alone through a full wake-up; its
+  currents are added to pdown's and top's in two goals of signoff/devarc.toml.
+- `make crossings` (benches/crossings.toml) and `make mc N=500` are built but were not run
+  yet; both stand in `signoff/pending`.

@@ -129,3 +129,36 @@ bench at the named corner unless said otherwise.
   entering STOP.
 - **The netlist converter renamed a plain net when an escaped name cleaned to the same
   text.** Fix: plain names are reserved first.
+
+## Revision 3 (start-up and running levels, drawn core)
+- **vref 6.5 mV above the running replica after the filter's bypass opened (swing, typical).**
+  Cause: the bypass gate's 60u PMOS against its 20u NMOS: their overlap charges did not
+  cancel when the gate opened. Fix: 30u and 30u.
+- **vcore noise 20 nV/rtHz at 1 MHz in RUN (.noise of the regulator with the core at rest,
+  typical), 12 nV/rtHz of it from one device.** Cause: the reference select's running gate
+  (2u hv NMOS) sits in series with the amplifier's input after the filter, so its channel's
+  thermal noise reaches vcore whole. Fix: 24u NMOS and PMOS; the filter's resistor from
+  265 kohm rppd to 1 Mohm rhigh (3.4 nV/rtHz). pnoise at typical code 0 went from -104.4 to
+  -107.4 dBc/Hz (supply term -104.9 to -108.4).
+- **The start-up replica's mirror conducted in power-down (pdown after en pulses, 1.89 uA at
+  fast).** Cause: its gate line is switched by an NMOS from the mirror's gate, which leaves
+  it a threshold below vdda when en is low; the PMOS pull-up acted only on lvl. Fix: a
+  second pull-up on en.
+- **tuning at slow, code 7, vtune low gave no value.** Cause: 20 periods at 2.22 GHz did not
+  fit in the window. Fix: 16 periods over 32-42 ns.
+- **The core started without its kick within 10-20 ns (kick, slow and fast).** Cause: at rest
+  the core sits at an unstable balance, and the integration's own error grows from it; the
+  first form of the bench compared the swings at 25-30 ns. Fix: the bench compares the
+  held-kick run at the moment the kicked run first swings half its final swing (1.75 ns after
+  the kick at slow: 0.0007 mV).
+- **core_osc's kick never reached the core, and its operating point fell back to a transient
+  one.** Cause: the kit buffer's pins were swapped (output on the pulse source, input on the
+  kick line). Fix: X first, A second, the pulse through 1 kohm.
+- **The band sat 2.5 % high at the running level (top at typical: 2.501 GHz, tuning at fast:
+  f_min 2.449 GHz).** Cause: the running level lowers vcore by 0.12 V (Kpush -330 to
+  -500 MHz/V). Fix: trim MIMs 33.4 to 35.5 um on the extracted core; the tank wiring outside
+  the core estimated at 25 fF a side.
+- **A per-finger extraction of the pairs gave 98 mV at fast code 7 against 1287 mV merged
+  (core_osc).** Cause: the kit's outer fringe capacitance is set per device (cfrw / ng), so
+  96 one-finger devices count it 96 times, about 40 fF more on each tank node. Fix: the own
+  extraction merges the fingers of each device, the bank switches too.
