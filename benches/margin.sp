@@ -1,5 +1,5 @@
 margin: start-up margin (gmn+gmp)Rp/2 of the Devarc core at code 7, vtune low, at its regulated start-up point
-* The macro as transistors in its CORE state (regulator on with the start-up boost,
+* The macro as transistors in its CORE state (regulator at the start-up level, wake-up state,
 * detector on, output gated), code 7 and vtune 0.2 V: the most tank capacitance and the
 * lowest frequency, so the lowest Rp. At the DC operating point that the regulator
 * sets, an .ac sweep drives a differential test current into the tank; at the

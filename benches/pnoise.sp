@@ -74,6 +74,9 @@ let ib0 = @ibias[dc]
 let vt0 = @vvt[dc]
 save v(tankp) v(tankn) v($vcore_node)
 
+* run 1; runs 1 to 3 integrate with gear: with trap, runs 2 and 3 stopped on 'timestep too
+* small' at typical code 0 (the CI run of 2026-12-23); Kpush and Kvco compare runs of one method
+option method=gear
 * run 1
 foreach m $kitfix
   altermod $m tlevc=1
@@ -192,6 +195,7 @@ foreach run 0 1
     let j = j + 1
   end
   reset
+  option method=trap
   foreach m $kitfix
     altermod $m tlevc=1
   end

@@ -105,6 +105,7 @@ let b1 = abs(v(m1c) - g1a_end)/g1a_end
 let b2 = abs(v(m2c) - g1b_end)/g1b_end
 meas tran te1 when e1=0.02 cross=last
 meas tran te2 when e2=0.02 cross=last
+let tf3 = -1
 meas tran tf3 when e3=0.002 cross=last
 meas tran tb1 when b1=0.05 cross=last
 meas tran tb2 when b2=0.05 cross=last
@@ -112,8 +113,15 @@ let t_vcore_ns = (max(te1,te2) - t_re)*1e9
 let t_buffer_ns = (max(tb1,tb2) - t_be)*1e9
 echo "t_vcore_ns = $&t_vcore_ns"
 echo "t_buffer_ns = $&t_buffer_ns"
-let t_vfil_ns = (tf3 - t_re)*1e9
-echo "t_vfil_ns = $&t_vfil_ns"
+if tf3 gt 0
+  let t_vfil_ns = (tf3 - t_re)*1e9
+  echo "t_vfil_ns = $&t_vfil_ns"
+else
+  meas tran e3_end find e3 at=470n
+  echo "startup: the running level's filter node never crossed 2 mV from the running replica's final value"
+  let vfil_err_end_mv = e3_end*1000
+  echo "vfil_err_end_mv = $&vfil_err_end_mv"
+end
 echo "vcore_max_v = $&vcore_max_v"
 echo "vrs_v = $&vrs_v"
 echo "vrr_v = $&vrr_v"

@@ -17,9 +17,9 @@ XMP0 vbp  vbp vdda vdda sg13_hv_pmos w=10u l=1u
 XMP1 irr  vbp vdda vdda sg13_hv_pmos w=3.25u l=1u
 XMP2 vbn  vbp vdda vdda sg13_hv_pmos w=5u l=1u
 * switched mirrors: gates switched between vbp and vdda, no switch in series with an output
-* start-up replica 20 uA while the start-up level is selected (lvl low: REG, CORE, FAULT);
-* quiescent core 1.92 mA, the start-up margin at ss 85 C
-XMP3 irs  vbps vdda vdda sg13_hv_pmos w=10u l=1u
+* start-up replica 44 uA while the start-up level is selected (lvl low: REG, CORE, FAULT);
+* quiescent core 2.1 mA, the start-up margin at ss 85 C
+XMP3 irs  vbps vdda vdda sg13_hv_pmos w=22u l=1u ng=2
 XSPS vbp lvl_b vbps vss sg13_hv_nmos w=2u l=0.45u
 XUPS vbps lvl_b vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and held off in power-down, where the NMOS switch alone leaves the gate a threshold below vdda

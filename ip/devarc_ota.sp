@@ -1,14 +1,4 @@
-* devarc_ota: the regulator's error amplifier, sg13_hv five-transistor OTA.
-* Ports: inp   non-inverting input, the mirror's diode side: vcore (sensed)
-*        inn   inverting input, the output side: vref
-*        out   drives the pass gate (the loop's dominant pole)
-*        vbn   tail gate from devarc_bias (20 uA)
-*        vbnf  boost tail gate (80 uA more while fast; vss otherwise)
-*        tail  the pair's common source, brought out only to be probed (headroom)
-*        vdda vss
-* Sign (DR-1): vcore up -> more current on the diode side -> out up -> the PMOS
-* pass conducts less -> vcore down: negative feedback.
-* NMOS input because vref reaches 1.2 V at slow-cold with vdda 1.62 V.
+* devarc_ota: the regulator's error amplifier, sg13_hv five-transistor OTA, vcore on the diode side
 .subckt devarc_ota inp inn out vbn vbnf tail vdda vss
 
 * input pair: 120u/1u, WL = 120 um^2 per side: sigma(dVt) = 7 mV um / sqrt(120) =
@@ -29,7 +19,7 @@ XM3 d1  d1 vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 XM4 out d1 vdda vdda sg13_hv_pmos w=80u l=1u ng=8
 * tail: same density as the bias diode (0.1 uA per square), 20 uA, Vdsat about 4 kT/q
 XM5 tail vbn  vss vss sg13_hv_nmos w=100u l=0.5u ng=10
-* boost tail, fast only: 4 x the boost diode, 80 uA; slews the pass gate node
+* wake-up tail, fast only: 4 x the boost diode, 80 uA; slews the pass gate node
 * (about 14 pF with the compensation) from vdda to its working level (0.6-1.0 V
 * down) in about 100 ns. Not more: the boost raises the pair's gm too, and the loop
 * with the oscillating core must keep its margin while fast is high (the kick

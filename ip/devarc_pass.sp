@@ -1,8 +1,4 @@
-* devarc_pass: the regulator's output stage.
-* Ports: vg     pass gate, driven by devarc_ota (the loop's dominant pole, DR-6)
-*        vcore  regulated core supply
-*        en, en_b  reg_en at vdda level and its complement
-*        vdda vss
+* devarc_pass: the regulator's hv PMOS pass device, gate compensation, power-down switches and Cdec
 .subckt devarc_pass vg vcore en en_b vdda vss
 
 * pass: sg13_hv PMOS 2000u/0.45u (200 fingers of 10 um). Sized for 5 mA (core

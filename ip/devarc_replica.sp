@@ -3,13 +3,16 @@
 
 * each stack copies a core device pair at rest: diode PMOS from the supply node (the core's
 * PMOS sources sit at vcore) over diode NMOS to vss (body at source, as in the core), same
-* L and finger width; 4 um a type against 2 x 192 um in the core: K = 96
+* L and finger width
 
-* start-up stack: fed 20 uA while selected, 1.92 mA in the core
-XMPS ms ms vrs vrs sg13_lv_pmos w=4u l=0.13u ng=2
-XMNS ms ms vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* start-up stack: 8 um a type (K = 48), fed 44 uA while selected, 2.1 mA in the core. Its
+* mismatch sets the spread of the start-up margin: 4 um at 20 uA gave 2.42 to 3.33 over
+* 2 x 30 samples at slow (3 under 2.5)
+XMPS ms ms vrs vrs sg13_lv_pmos w=8u l=0.13u ng=4
+XMNS ms ms vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* running stack: fed 6.5 uA, 0.62 mA in the resting core, near Vthn + |Vthp|
+* running stack: 4 um a type (K = 96), fed 6.5 uA, 0.62 mA in the resting core, near
+* Vthn + |Vthp|
 XMPR mr mr vrr vrr sg13_lv_pmos w=4u l=0.13u ng=2
 XMNR mr mr vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * wake-up units: four more at the same density while fast (26 uA more), which charge the

@@ -92,7 +92,17 @@ Phase-noise terms at typical code 0 (pnoise, estimate): white -118.6, flicker -1
 -108.4 (Kpush -436 MHz/V, vcore 12.4 nV/rtHz at 1 MHz), vtune -118.9 dBc/Hz; the supply term
 sets the figure at every point run.
 
-CPU: see the CI notes below for each bench's time and the whole run.
+CPU (the first CI run of a clean clone, 2026-12-23, `bash .ci/run` with an empty HOME on 8
+cores: 29.6 minutes in all, the bench runs under a full 8-way load). Longest run of each bench
+against its `minutes`: top 11.7 (50), tuning 12.7 (50), pnoise 11.2 (40), ldo_loop 7.1 (25),
+startup 4.6 (10), pdown 4.6 (20), pdown_run 3.3 (12), codestep 2.6 (12), swing 1.3 (8),
+kick 1.1 (8), mc_osc 0.7 (6), margin 0.1 (4). The runs add up to 229 minutes of wall time
+under that load (each thread's CPU time is less); on a 2-core machine, with each run about
+1.4 times faster than under an 8-way load, the whole CI is estimated at 85-95 minutes
+(not measured: no 2-core machine was at hand). That run ended SIGNOFF FAIL on three rows,
+mended since: startup_margin (2.42 at slow 85 C in 3 of 60 samples, before the start-up
+replica grew), pnoise at typical code 0 (timestep too small in the Kpush runs) and startup
+at slow (an auxiliary measure); see doc/failures.md.
 
 ## Layout of the repository
 

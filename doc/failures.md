@@ -162,3 +162,12 @@ bench at the named corner unless said otherwise.
   (core_osc).** Cause: the kit's outer fringe capacitance is set per device (cfrw / ng), so
   96 one-finger devices count it 96 times, about 40 fF more on each tank node. Fix: the own
   extraction merges the fingers of each device, the bank switches too.
+- **startup_margin 2.42 at slow 85 C, 3 of 60 samples under 2.5 (CI run of 2026-12-23).**
+  Cause: the start-up replica (4 um, 20 uA) is small, and its mismatch against the core sets
+  the quiescent current. Fix: 8 um at 44 uA (K = 48, 2.1 mA); it runs only while the start-up
+  level is selected, so power in RUN is unchanged. margin at slow, 2 x 30 samples: 2.59 to 3.45.
+- **pnoise at typical code 0 stopped ('timestep too small', node vvdv) in its Kpush and Kvco
+  runs (same CI run).** Fix: runs 1 to 3 integrate with gear; the packet runs keep trap.
+- **startup at slow gave no value (same CI run).** Cause: the printed-only figure t_vfil_ns
+  came from a measure that found no crossing, which voided the run. Fix: the figure is
+  printed only where the crossing exists (may_fail), otherwise the remaining error is.
