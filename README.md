@@ -52,57 +52,63 @@ are in `signoff/devarc.toml`.
 
 ## Results
 
-Figures from `signoff sim` runs on 2026-12-23 on the drawn core's own extraction (Magic's C
-extraction with the varicaps by name, `make pex`) under every bench, the other blocks as
-schematics with estimated wire loads (ip/wire_loads.sp); the CI run of a clean clone repeats
-them all (its figures are in build/signoff/devarc/spec/table.md and in the CI log). "Worst" is
-the worst over the corners run (and codes or samples where the row has them).
+All figures below come from the CI run of a clean clone on 2026-12-23 (`bash .ci/run`, empty
+HOME, 8 cores: `make test`, i.e. `signoff run signoff/devarc_core.toml` then `signoff run
+signoff/devarc.toml`), at the typical, slow and fast corners, with the drawn core's own
+extraction (`make pex`: Magic's C extraction, the varicaps by name, fingers merged) under every
+bench and the other blocks as schematics with estimated wire loads (ip/wire_loads.sp). "Worst"
+is the worst over corners (and codes or mismatch samples where the row has them). The macro's
+run ends SIGNOFF OPEN: what fails is the model, logic and flow rows, not built yet
+(signoff/pending); the core's run ends SIGNOFF PASS.
 
-| Row | Limit | Worst | Where | Run | Status |
-|---|---|---|---|---|---|
-| wake-up time, enable to ungated output | <= 600 ns | 480.3 ns | slow | top, typical and slow | met |
-| amplitude at ungating against final | <= 10 % | 0.11 % | slow | top | met |
-| function_typical: f at the divider input, code 4, mid vtune | 2.400-2.4835 GHz | 2.436 GHz | typical | top | met |
-| output swing at the divider input | >= 80 % of vdd | 107.8 % | typical | top | met |
-| power, both rails, typical | <= 5.5 mW | 5.28 mW (+0.017 mW logic, goal power_with_logic_mw) | typical | top, pdown_run | met |
-| power-down current | <= 2 uA | 1.00 uA | fast | pdown | met |
-| power-down current after a full run (goal) | <= 2 uA | 0.26 + 0.74 uA | fast | pdown, pdown_run | met |
-| differential tank swing, every code | >= 500 mV | 1829 mV at typical code 0 (slow and fast in CI) | typical | swing | met |
-| lowest frequency reached | <= 2.400 GHz | 2.3909 GHz | fast | tuning | met |
-| highest frequency reached | >= 2.4835 GHz | 2.4933 GHz | slow | tuning | met |
-| least overlap of adjacent codes | >= 0.5 % | 0.626 % | slow | tuning | met |
-| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -107.4 (typical code 0), -107.7 (fast code 0), -110.2 (slow code 7) | typical code 0 | pnoise | met where run |
-| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -107.4 dBc/Hz | typical code 0 | pnoise | missed (stretch, gates nothing) |
-| start-up margin (gmn+gmp)Rp/2, 30 samples | >= 2.5 | 2.67 nominal | slow 85 C | margin | met (samples in CI) |
-| core supply against replica, 30 samples | <= 20 mV | 12.5 mV | slow 85 C | mc_osc, 2 x 30 samples | met |
-| oscillates, 30 samples | >= 100 mV | 1828 mV | slow 85 C | mc_osc, 2 x 30 samples | met |
-| regulator phase margin (every state and level) | >= 45 deg | 48.3 deg (wake state, oscillating) | typical | ldo_loop | met |
-| replica start-up from a dead start | <= 300 ns | 159.4 ns | slow | startup | met |
-| buffer start-up | <= 300 ns | 151.7 ns | slow | startup | met |
-| drawn core swing at its running level, codes 0 and 7 | >= 500 mV | 1309 mV | fast code 7 | core_osc (signoff/devarc_core.toml) | met |
-| code step 0 -> 7 -> 0 in RUN (own row) | >= 500 mV | 1720 mV (typical), 2032 mV (slow) | typical | codestep | met |
-| kick needed / kick starts (own rows) | <= 50 mV / <= 5 ns | 0.0007 mV / 1.75 ns | slow | kick | met |
-| model, logic bench, reset test, flow rows | | not built | | | pending |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| wake-up time, enable to ungated output | <= 600 ns | 480.3 ns | slow | met |
+| amplitude at ungating against final | <= 10 % | 1.21 % | fast | met |
+| function_typical: f at the divider input, code 4, mid vtune | 2.400-2.4835 GHz | 2.4272 GHz | typical | met |
+| output swing at the divider input | >= 80 % of vdd | 106.1 % | fast | met |
+| power, both rails, typical | <= 5.5 mW | 5.293 mW | typical | met |
+| power with the sequencer's running power (goal) | <= 5.5 mW | 5.310 mW | typical | met |
+| power-down current | <= 2 uA | 1.002 uA | fast | met |
+| power-down after a full run: analog + logic (goal) | <= 2 uA | 0.259 + 0.738 uA | fast | met |
+| power-down current after short en pulses (own row) | <= 2 uA | 1.018 uA | fast | met |
+| differential tank swing, every code | >= 500 mV | 1302 mV | fast code 7 | met |
+| lowest frequency reached | <= 2.400 GHz | 2.3903 GHz | fast | met |
+| highest frequency reached | >= 2.4835 GHz | 2.4929 GHz | slow | met |
+| least overlap of adjacent codes | >= 0.5 % | 0.625 % | slow | met |
+| phase noise at 1 MHz (estimate) | <= -106 dBc/Hz | -107.75 dBc/Hz | slow code 0 | met |
+| phase noise at 1 MHz, typical (stretch) | <= -114 dBc/Hz | -108.4 dBc/Hz | typical code 0 | missed (stretch, gates nothing) |
+| start-up margin (gmn+gmp)Rp/2, 2 x 30 samples | >= 2.5 | 2.59 | slow 85 C | met |
+| core supply against replica, 2 x 30 samples | <= 20 mV | 17.8 mV | slow 85 C | met |
+| oscillates, 2 x 30 samples | >= 100 mV | 1850 mV | slow 85 C | met |
+| regulator phase margin (run, wake, settle, fault) | >= 45 deg | 50.8 deg | typical | met |
+| replica start-up from a dead start | <= 300 ns | 158.4 ns | slow | met |
+| buffer start-up | <= 300 ns | 150.7 ns | slow | met |
+| peak voltage on the core's lv devices, code 0 (own row) | <= 1.32 V | 1.21 V | slow | met |
+| code step 0 -> 7 -> 0 in RUN, least 1 ns swing (own row) | >= 500 mV | 1262 mV | fast | met |
+| swing with the kick held low, when the kicked run is half up (own row) | <= 50 mV | 0.0008 mV | slow | met |
+| kick to half the final swing (own row) | <= 5 ns | 1.75 ns | slow | met |
+| gate-level sequencer's full run in order (own row) | 1 | 1 | typical, fast | met |
+| drawn core alone at its running level, codes 0 and 7 (signoff/devarc_core.toml) | >= 500 mV | 1309 mV (up to 2297) | fast code 7 | met |
+| model settling, model agreement, logic bench, reset test, flow rows | | not built | | pending |
 
-The drawn core (layout/devarc_core.py): 112 x 216 um, 24,207 um^2; DRC clean, LVS matched,
-core_swing met (`signoff run signoff/devarc_core.toml`: SIGNOFF PASS). Its layout:
+The drawn core (layout/devarc_core.py): 24,207 um^2; DRC clean and LVS matched in the same run
+(signoff/devarc_core.toml: SIGNOFF PASS, the planted layout fault caught by LVS). Its layout:
 doc/devarc_core_layout.png.
 
-Phase-noise terms at typical code 0 (pnoise, estimate): white -118.6, flicker -120.1, supply
--108.4 (Kpush -436 MHz/V, vcore 12.4 nV/rtHz at 1 MHz), vtune -118.9 dBc/Hz; the supply term
-sets the figure at every point run.
+Phase noise (pnoise, estimate), terms at typical code 0 from a `signoff sim` run of the same
+day: white -118.6, flicker -120.1, supply -108.4 (Kpush -436 MHz/V, vcore 12.4 nV/rtHz at
+1 MHz), vtune -118.9 dBc/Hz; the supply term sets the figure at every point.
 
-CPU (the first CI run of a clean clone, 2026-12-23, `bash .ci/run` with an empty HOME on 8
-cores: 29.6 minutes in all, the bench runs under a full 8-way load). Longest run of each bench
-against its `minutes`: top 11.7 (50), tuning 12.7 (50), pnoise 11.2 (40), ldo_loop 7.1 (25),
-startup 4.6 (10), pdown 4.6 (20), pdown_run 3.3 (12), codestep 2.6 (12), swing 1.3 (8),
-kick 1.1 (8), mc_osc 0.7 (6), margin 0.1 (4). The runs add up to 229 minutes of wall time
-under that load (each thread's CPU time is less); on a 2-core machine, with each run about
-1.4 times faster than under an 8-way load, the whole CI is estimated at 85-95 minutes
-(not measured: no 2-core machine was at hand). That run ended SIGNOFF FAIL on three rows,
-mended since: startup_margin (2.42 at slow 85 C in 3 of 60 samples, before the start-up
-replica grew), pnoise at typical code 0 (timestep too small in the Kpush runs) and startup
-at slow (an auxiliary measure); see doc/failures.md.
+CPU (the same CI run: 32.8 minutes on 8 cores, every bench run under a full 8-way load).
+Longest run of each bench against its `minutes`: top 15.4 (50), tuning 14.5 (50), pnoise 11.6
+(40), ldo_loop 6.6 (25), pdown 5.7 (20), startup 3.7 (10), pdown_run 3.4 (12), codestep 2.8
+(12), kick 1.4 (8), swing 1.3 (8), mc_osc 0.7 (6), margin 0.1 (4). The bench runs add up to
+253 minutes of wall time under that load (each thread's CPU time is less); on a 2-core
+machine, with each run about 1.4 times faster than under an 8-way load, the whole CI is
+estimated at 90-100 minutes (an estimate: no 2-core machine was at hand). An earlier CI run
+the same day ended SIGNOFF FAIL on startup_margin, pnoise at typical code 0 and startup at
+slow, mended since (doc/failures.md).
 
 ## Layout of the repository
 
