@@ -141,8 +141,10 @@ slow, mended since (doc/failures.md).
   `signoff run` leaves them out; `make typical` and `make corners` run them.
 - benches/pdown_run.sp runs the gate-level sequencer alone through a full wake-up; its
   currents are added to pdown's and top's in two goals of signoff/devarc.toml.
-- `make crossings` (benches/crossings.toml) and `make mc N=500` are built; what of them was
-  run stands in doc/crossings.md and doc/mc_results.md, what was not in `signoff/pending`.
+- `make crossings` ran once (doc/crossings.md, 2026-12-23): 44 of 45 runs met every row; the
+  regulator's phase margin in the settle state at slow 85 C with 1.08/1.62 V (38.8 deg) is
+  missed and listed in `signoff/pending`. `make mc N=500` was not run (mc_osc at 500 samples
+  is about 11 CPU-hours); it stands in `signoff/pending`.
 - At slow the running level's filter node is still 7.1 mV from the running replica's final
   value 350 ns after reg_en (startup at slow, vfil_err_end_mv), so vcore drifts by that much
   over the filter's 6 us after RUN begins (about 3 MHz at -436 MHz/V); no row judges it yet.

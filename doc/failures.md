@@ -171,3 +171,7 @@ bench at the named corner unless said otherwise.
 - **startup at slow gave no value (same CI run).** Cause: the printed-only figure t_vfil_ns
   came from a measure that found no crossing, which voided the run. Fix: the figure is
   printed only where the crossing exists (may_fail), otherwise the remaining error is.
+- **Regulator phase margin 38.8 deg at slow 85 C, 1.08/1.62 V, settle state, core oscillating
+  (make crossings, 2026-12-23).** Not mended yet: the tones' phases there (-143, -138, -116 deg)
+  are not monotonic in frequency, so the reading may still hold the level step's settling;
+  listed in signoff/pending.
