@@ -14,8 +14,8 @@ XC vfil vss cap_cmim w=63u l=63u
 XSN vrr fast   vfil vss  sg13_hv_nmos w=30u l=0.45u ng=3
 XSP vrr fast_b vfil vdda sg13_hv_pmos w=30u l=0.45u ng=3
 
-* reference select: the start-up replica while lvl is low, the filtered running level after
-* the running gate's channel is in series with the amplifier's input, after the filter: its
+* reference select: the start-up replica while lvl is low, the filtered running level after.
+* The running gate's channel is in series with the amplifier's input, after the filter: its
 * thermal noise reaches vcore whole, so it is wide (2u gave 12 nV/rtHz at 1 MHz, .noise)
 XS1N vrs lvl_b vref vss  sg13_hv_nmos w=2u l=0.45u
 XS1P vrs lvl   vref vdda sg13_hv_pmos w=6u l=0.45u
