@@ -25,7 +25,11 @@ ldo_loop: regulator loop gain with the core as its load, quiescent (.ac) and osc
 *   fault   fast_en low, start-up level (FAULT), .ac only: the core is at rest there
 * For .ac each state is held from DC. For the transient each run starts in the wake state,
 * kicked at 1 ns, and steps as the sequencer does: run_lvl at 20 ns (settle, run), fast_en
-* falls at 40 ns (run); the tones' window starts well after the last step.
+* falls at 40 ns (run); the tones' window starts 120 ns after the last step: the level
+* step and the kick's load step ring on vcore for tens of ns (about 12 mV), which a window
+* begun 40 ns after them reads as loop gain (at slow 85 C, 1.08/1.62 V the settle state's
+* tone phases then came out non-monotonic, -143/-138/-116 deg, 38.8 deg; from 160 ns
+* and from 260 ns they read 52.9 and 53.8 deg).
 * Prints pm_ac_<state>_deg, ugf_ac_<state>_mhz, pm_osc_<state>_deg, ugf_osc_<state>_mhz,
 * and pm_deg, the worst of all the margins, with ugf_mhz, its crossing.
 * The kit's hv varactor diode (dsubw, vj = 0.1 V) has a junction potential that
@@ -36,7 +40,7 @@ ldo_loop: regulator loop gain with the core as its load, quiescent (.ac) and osc
 .param ainj=4m kickon=1
 * tones: 5, 10, 15 MHz (running state; window 110-310 ns, whole periods of each);
 * three times higher in the wake-up states (fast_en high), whose crossing is higher
-* (window of one period of the lowest, after the level step has settled)
+* (window 160-226.7 ns, whole periods of each, after the level step has settled)
 .param f1={5meg*(1+2*fast)} f2={10meg*(1+2*fast)} f3={15meg*(1+2*fast)}
 .csparam f1={f1} f2={f2} f3={f3}
 
@@ -112,15 +116,15 @@ if $st = 1
   set sfx = "_wake"
   set fv = 1
   set lv = 0
-  set tw0 = 50n
-  set tw1 = 116.6667n
+  set tw0 = 160n
+  set tw1 = 226.6667n
 end
 if $st = 2
   set sfx = "_settle"
   set fv = 1
   set lv = 1
-  set tw0 = 60n
-  set tw1 = 126.6667n
+  set tw0 = 160n
+  set tw1 = 226.6667n
 end
 if $st = 3
   set sfx = "_fault"

@@ -184,9 +184,11 @@ project, and the test or run here that covers it. "Run" names a bench of
      - Two replica stacks; the filter is charged at the running level from REG
        on and bypassed until RUN; the step switches the amplifier's reference.
        The bypass gate's NMOS and PMOS are equal in width so that their overlap
-       charges cancel (60u against 20u left 6.5 mV).
+       charges cancel (60u against 20u left 6.5 mV). The capacitor charges from
+       twelve wake-up units (78 uA) through a 60u/60u gate: with four units and
+       30u/30u it was still 7.1 mV short 350 ns after reg_en at slow.
      - ``mc_osc`` at slow, -40 and 85 C, 30 samples (supply_tracking); ``startup``
-       prints t_vfil_ns.
+       prints t_vfil_ns (192 ns at slow, scratch run of the bench).
    * - R3-10
      - The running level moves every code up by about 2 %.
      - blocks binding rows

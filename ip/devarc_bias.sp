@@ -24,9 +24,10 @@ XSPS vbp lvl_b vbps vss sg13_hv_nmos w=2u l=0.45u
 XUPS vbps lvl_b vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and held off in power-down, where the NMOS switch alone leaves the gate a threshold below vdda
 XUPE vbps en vdda vdda sg13_hv_pmos w=1u l=0.45u
-* while fast: the running replica's wake-up units 26 uA (four units at the same density, so
-* that the level holds while the filter capacitor charges); the wake-up tail diode 20 uA
-XMP4 irr  vbpf vdda vdda sg13_hv_pmos w=13u l=1u
+* while fast: the running replica's wake-up units 78 uA (twelve units at the same density, so
+* that the level holds while the filter capacitor charges; 26 uA left the 6 pF 7.1 mV short of
+* the replica 350 ns after reg_en at slow); the wake-up tail diode 20 uA
+XMP4 irr  vbpf vdda vdda sg13_hv_pmos w=39u l=1u ng=3
 XMP5 vbnf vbpf vdda vdda sg13_hv_pmos w=10u l=1u
 XSPF vbp fast vbpf vss sg13_hv_nmos w=2u l=0.45u
 XUPF vbpf fast vdda vdda sg13_hv_pmos w=1u l=0.45u

@@ -8,11 +8,13 @@ XR vrr vfil vss rhigh w=0.5u l=368u
 XC vfil vss cap_cmim w=63u l=63u
 
 * bypass while fast: the capacitor follows the running replica from REG on
-* hv transmission gate: the NMOS conducts at fast-hot (0.8 V, gate 1.98 V), the PMOS at
-* slow-cold (1.1 V, gate at 0). Equal widths: their overlap charges cancel when the gate opens
-* (60u PMOS against 20u NMOS left the capacitor 6.5 mV above the replica)
-XSN vrr fast   vfil vss  sg13_hv_nmos w=30u l=0.45u ng=3
-XSP vrr fast_b vfil vdda sg13_hv_pmos w=30u l=0.45u ng=3
+* hv transmission gate: the NMOS conducts at fast-hot (0.8 V, gate 1.98 V), the PMOS alone at
+* slow-cold (1.1 V, gate at 0, only 0.2-0.3 V of overdrive), hence 60u: 30u slowed the
+* capacitor's last 100 mV there. Equal widths: their overlap charges cancel when the gate
+* opens (60u PMOS against 20u NMOS left the capacitor 6.5 mV above the replica; 60u/60u moves
+* it 0.3 mV at slow)
+XSN vrr fast   vfil vss  sg13_hv_nmos w=60u l=0.45u ng=6
+XSP vrr fast_b vfil vdda sg13_hv_pmos w=60u l=0.45u ng=6
 
 * reference select: the start-up replica while lvl is low, the filtered running level after.
 * The running gate's channel is in series with the amplifier's input, after the filter: its

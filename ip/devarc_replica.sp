@@ -15,10 +15,12 @@ XMNS ms ms vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * Vthn + |Vthp|
 XMPR mr mr vrr vrr sg13_lv_pmos w=4u l=0.13u ng=2
 XMNR mr mr vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* wake-up units: four more at the same density while fast (26 uA more), which charge the
-* reference filter's capacitor at the running level within REG and CORE; their sources
-* reach vss through a wide hv switch, floating while fast is low
-XMPB mb mb vrr vrr sg13_lv_pmos w=16u l=0.13u ng=8
-XMNB mb mb sb  vss sg13_lv_nmos w=16u l=0.13u ng=8
-XMSB sb fast vss vss sg13_hv_nmos w=40u l=0.45u ng=4
+* wake-up units: twelve more at the same density while fast (78 uA more), which charge the
+* reference filter's 6 pF to the running level within REG (within 2 mV 192 ns after reg_en at
+* slow, startup); their sources reach vss through a wide hv switch (about 6 mV at slow-cold,
+* which leaves the level 0.7 mV lower than with the running stack alone), floating while fast
+* is low
+XMPB mb mb vrr vrr sg13_lv_pmos w=48u l=0.13u ng=24
+XMNB mb mb sb  vss sg13_lv_nmos w=48u l=0.13u ng=24
+XMSB sb fast vss vss sg13_hv_nmos w=120u l=0.45u ng=12
 .ends devarc_replica

@@ -22,8 +22,8 @@ exit 0
 ## x_fast_cold_hi.kick
 
 ```
-kick x_fast_cold_hi: p=2.1444..2.1463, wpp=0.073826..1.2188, q=3.2398e-07, t_start_ns=1, kick_pp_mv=2144.4, nokick_pp_mv=0.00032398, nokick_late_pp_mv=2146.3
-row kick_needed, met on the schematic: 0.00032398 mV (at most 50) at x_fast_cold_hi
+kick x_fast_cold_hi: p=2.1444..2.1463, wpp=0.073826..1.2188, q=2.5556e-07, t_start_ns=1, kick_pp_mv=2144.4, nokick_pp_mv=0.00025556, nokick_late_pp_mv=2146.3
+row kick_needed, met on the schematic: 0.000255557 mV (at most 50) at x_fast_cold_hi
 row kick_starts, met on the schematic: 1 ns (at most 5) at x_fast_cold_hi
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_cold_hi.kick/spec
 exit 0
@@ -32,8 +32,8 @@ exit 0
 ## x_fast_cold_hi.ldo_loop
 
 ```
-ldo_loop x_fast_cold_hi: vcore_q_run_v=0.85302, vref_q_run_v=0.85273, ugf_ac=5.5168e+06..1.6211e+07, ph_ac=-120.47..-98.249, pm_ac_run_deg=76.831, ugf_ac_run_mhz=5.7142, ax1c=-1.888e-10..-6.1351e-11, ax1s=-6.8889e-11..-1.3288e-11, ay1c=-1.888e-10..-6.1353e-11, ay1s=1.1532e-10..3.3111e-10, ax2c=-2.8697e-10..-1.3274e-10, ax2s=-2.2268e-10..-1.0462e-10, ay2c=-2.8697e-10..-1.3274e-10, ay2s=1.1234e-11..1.7732e-10, ax3c=-2.6577e-10..-6.083e-11, ax3s=-3.6435e-10..-1.8717e-10, ay3c=-2.6577e-10..-6.0829e-11, ay3s=-6.5883e-11..3.5646e-11, osc_pp=0.89919..1.0674, vcore_osc=0.85163..0.97657, tone1_run_mag=1.8965, tone1_run_deg=-99.647, tone2_run_mag=0.92871, tone2_run_deg=-110.48, tone3_run_mag=0.59459, tone3_run_deg=-118.47, pm_osc_run_deg=70.644, ugf_osc_run_mhz=9.3071, vcore_q_wake_v=0.97715, vref_q_wake_v=0.97658 and 28 more
-row regulator_stability, met on the schematic: 54.4531 deg (at least 45) at x_fast_cold_hi
+ldo_loop x_fast_cold_hi: vcore_q_run_v=0.85302, vref_q_run_v=0.85273, ugf_ac=5.5168e+06..1.6211e+07, ph_ac=-120.81..-98.249, pm_ac_run_deg=76.83, ugf_ac_run_mhz=5.7144, ax1c=-1.9175e-10..-7.5179e-11, ax1s=-6.2247e-11..-1.0817e-11, ay1c=-1.9175e-10..-7.5179e-11, ay1s=1.1957e-10..3.3775e-10, ax2c=-2.7755e-10..-1.3848e-10, ax2s=-2.2108e-10..-1.0208e-10, ay2c=-2.7755e-10..-1.3848e-10, ay2s=1.9923e-11..1.7892e-10, ax3c=-2.7437e-10..-6.8444e-11, ax3s=-3.7187e-10..-1.8754e-10, ay3c=-2.7437e-10..-6.8444e-11, ay3s=-5.6174e-11..2.8126e-11, osc_pp=0.8923..1.0676, vcore_osc=0.84633..0.97652, tone1_run_mag=1.9265, tone1_run_deg=-101.6, tone2_run_mag=0.93062, tone2_run_deg=-108.65, tone3_run_mag=0.59682, tone3_run_deg=-120.57, pm_osc_run_deg=72.043, ugf_osc_run_mhz=9.338, vcore_q_wake_v=0.97715, vref_q_wake_v=0.97658 and 28 more
+row regulator_stability, met on the schematic: 51.4381 deg (at least 45) at x_fast_cold_hi
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_fast_cold_hi.ldo_loop/spec
 exit 0
 ```
@@ -49,7 +49,7 @@ exit 0
 ## x_fast_cold_hi.mc_osc
 
 ```
-mc_osc x_fast_cold_hi: err_avg=0.0011745, vd_pp=1.7671, hr_avg=0.92879, vcore_v=0.85229, vrr_v=0.85225, vg_v=1.2144, icore=0.00273, icore_ma=2.73, vcore_err_mv=1.1745, osc_pp_mv=1767.1, pass_headroom_mv=928.79
+mc_osc x_fast_cold_hi: err_avg=0.0055705, vd_pp=1.7489, hr_avg=0.93654, vcore_v=0.84549, vrr_v=0.85106, vg_v=1.2168, icore=0.0026672, icore_ma=2.6672, vcore_err_mv=5.5705, osc_pp_mv=1748.8, pass_headroom_mv=936.54
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_fast_cold_hi.mc_osc/spec
 exit 0
 ```
@@ -57,9 +57,9 @@ exit 0
 ## x_fast_cold_hi.startup
 
 ```
-startup x_fast_cold_hi: t_re=1.2011e-07, t_be=1.201e-07, vcore_max_v=1.0353..1.0353, vcore_v=0.98235..0.98235, vrs_v=0.97721..0.97721, vrr_v=0.85098..0.85098, g1a_end=0.66354, g1b_end=0.66079, te1=2.3698e-07, te2=2.3698e-07, tf3=3.1581e-07, tb1=1.2903e-07, tb2=1.2886e-07, t_vcore_ns=116.87, t_buffer_ns=8.9343, t_vfil_ns=195.7
-row replica_startup, met on the schematic: 116.871 ns (at most 300) at x_fast_cold_hi
-row buffer_startup, met on the schematic: 8.9343 ns (at most 300) at x_fast_cold_hi
+startup x_fast_cold_hi: t_re=1.2011e-07, t_be=1.201e-07, vcore_max_v=1.0357..1.0357, vcore_v=0.97427..0.97427, vrs_v=0.97652..0.97652, vrr_v=0.8507, g1a_end=0.66197, g1b_end=0.6624, te1=2.4771e-07, te2=2.4751e-07, tf3=2.1164e-07, tb1=1.2893e-07, tb2=1.2896e-07, t_vcore_ns=127.6, t_buffer_ns=8.859, t_vfil_ns=91.528
+row replica_startup, met on the schematic: 127.596 ns (at most 300) at x_fast_cold_hi
+row buffer_startup, met on the schematic: 8.859 ns (at most 300) at x_fast_cold_hi
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_buffer, sg13g2_inv_2, devarc_lvlshift, devarc_bias and 4 more; runs in build/crossings/run.x_fast_cold_hi.startup/spec
 exit 0
 ```
@@ -67,10 +67,10 @@ exit 0
 ## x_fast_cold_hi.swing.code_0
 
 ```
-swing x_fast_cold_hi code=0.0: vdpp=1.7857, vcore_v=0.84902..0.84902, vcore_s_v=0.88242..0.88242, xmax=0.81185..0.96825, xmin=-0.97037..0.069888, vdiff_pp_mv=1785.7, v_lv_max_v=0.97037, v_lv_min_v=-0.020175
-swing x_fast_cold_hi code=0.0 vdd=1.08: vdpp=1.7835, vcore_v=0.84904..0.84904, vcore_s_v=0.88322..0.88322, xmax=0.81996..0.97778, xmin=-0.97215..0.069153, vdiff_pp_mv=1783.5, v_lv_max_v=0.97778, v_lv_min_v=-0.021298
-swing x_fast_cold_hi code=0.0 vdd=1.32: vdpp=1.7857, vcore_v=0.84902..0.84902, vcore_s_v=0.88242..0.88242, xmax=0.81185..0.96825, xmin=-0.97037..0.069888, vdiff_pp_mv=1785.7, v_lv_max_v=0.97037, v_lv_min_v=-0.020175
-row swing, met on the schematic: 1785.69 mV (at least 500) at x_fast_cold_hi code=0.0
+swing x_fast_cold_hi code=0.0: vdpp=1.7681, vcore_v=0.84293..0.84293, vcore_s_v=0.88242..0.88242, xmax=0.81185..0.96825, xmin=-0.97037..0.069888, vdiff_pp_mv=1768.1, v_lv_max_v=0.97037, v_lv_min_v=-0.020175
+swing x_fast_cold_hi code=0.0 vdd=1.08: vdpp=1.7663, vcore_v=0.84297..0.84297, vcore_s_v=0.88322..0.88322, xmax=0.81996..0.97778, xmin=-0.97215..0.069153, vdiff_pp_mv=1766.3, v_lv_max_v=0.97778, v_lv_min_v=-0.021298
+swing x_fast_cold_hi code=0.0 vdd=1.32: vdpp=1.7681, vcore_v=0.84293..0.84293, vcore_s_v=0.88242..0.88242, xmax=0.81185..0.96825, xmin=-0.97037..0.069888, vdiff_pp_mv=1768.1, v_lv_max_v=0.97037, v_lv_min_v=-0.020175
+row swing, met on the schematic: 1768.14 mV (at least 500) at x_fast_cold_hi code=0.0
 row lv_peak_stress, met on the schematic: 0.977782 V (at most 1.32) at x_fast_cold_hi code=0.0 vdd=1.08; 2 values from 0.97037 to 0.97778
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_cold_hi.swing.code_0/spec
 exit 0
@@ -79,10 +79,10 @@ exit 0
 ## x_fast_cold_hi.swing.code_7
 
 ```
-swing x_fast_cold_hi code=7.0: vdpp=1.7688, vcore_v=0.85004..0.85004, vcore_s_v=0.87816..0.87816, xmax=0.021195..0.95637, xmin=-0.95727..-0.017148, vdiff_pp_mv=1768.8, v_lv_max_v=0.95727, v_lv_min_v=-0.047781
-swing x_fast_cold_hi code=7.0 vdd=1.08: vdpp=1.7656, vcore_v=0.85016..0.85016, vcore_s_v=0.87889..0.87889, xmax=0.024225..0.95696, xmin=-0.95708..-0.016828, vdiff_pp_mv=1765.6, v_lv_max_v=0.95708, v_lv_min_v=-0.04888
-swing x_fast_cold_hi code=7.0 vdd=1.32: vdpp=1.7688, vcore_v=0.85004..0.85004, vcore_s_v=0.87816..0.87816, xmax=0.021195..0.95637, xmin=-0.95727..-0.017148, vdiff_pp_mv=1768.8, v_lv_max_v=0.95727, v_lv_min_v=-0.047781
-row swing, met on the schematic: 1768.75 mV (at least 500) at x_fast_cold_hi code=7.0
+swing x_fast_cold_hi code=7.0: vdpp=1.7519, vcore_v=0.84404..0.84404, vcore_s_v=0.87816..0.87816, xmax=0.021195..0.95637, xmin=-0.95727..-0.017148, vdiff_pp_mv=1751.9, v_lv_max_v=0.95727, v_lv_min_v=-0.047781
+swing x_fast_cold_hi code=7.0 vdd=1.08: vdpp=1.7482, vcore_v=0.84419..0.84419, vcore_s_v=0.87889..0.87889, xmax=0.023706..0.95696, xmin=-0.95708..-0.016828, vdiff_pp_mv=1748.2, v_lv_max_v=0.95708, v_lv_min_v=-0.04888
+swing x_fast_cold_hi code=7.0 vdd=1.32: vdpp=1.7519, vcore_v=0.84404..0.84404, vcore_s_v=0.87816..0.87816, xmax=0.021195..0.95637, xmin=-0.95727..-0.017148, vdiff_pp_mv=1751.9, v_lv_max_v=0.95727, v_lv_min_v=-0.047781
+row swing, met on the schematic: 1751.92 mV (at least 500) at x_fast_cold_hi code=7.0
 row lv_peak_stress, met on the schematic: 0.957266 V (at most 1.32) at x_fast_cold_hi code=7.0 vdd=1.32; 2 values from 0.95708 to 0.95727
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_cold_hi.swing.code_7/spec
 exit 0
@@ -107,8 +107,8 @@ exit 0
 ## x_fast_hot_lo.kick
 
 ```
-kick x_fast_hot_lo: p=1.7233..1.7611, wpp=0.034882..1.008, q=3.468e-07, t_start_ns=1.75, kick_pp_mv=1761.1, nokick_pp_mv=0.0003468, nokick_late_pp_mv=1723.3
-row kick_needed, met on the schematic: 0.000346799 mV (at most 50) at x_fast_hot_lo
+kick x_fast_hot_lo: p=1.7227..1.7611, wpp=0.034882..1.008, q=2.9419e-07, t_start_ns=1.75, kick_pp_mv=1761.1, nokick_pp_mv=0.00029419, nokick_late_pp_mv=1722.7
+row kick_needed, met on the schematic: 0.000294194 mV (at most 50) at x_fast_hot_lo
 row kick_starts, met on the schematic: 1.75 ns (at most 5) at x_fast_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_hot_lo.kick/spec
 exit 0
@@ -117,8 +117,8 @@ exit 0
 ## x_fast_hot_lo.ldo_loop
 
 ```
-ldo_loop x_fast_hot_lo: vcore_q_run_v=0.67907, vref_q_run_v=0.67888, ugf_ac=3.9094e+06..1.2214e+07, ph_ac=-118.76..-97.261, pm_ac_run_deg=78.094, ugf_ac_run_mhz=4.1083, ax1c=-2.3245e-10..-1.0099e-10, ax1s=-1.4259e-10..-1.1759e-11, ay1c=-2.3245e-10..-1.0099e-10, ay1s=1.0644e-10..2.5741e-10, ax2c=-2.5813e-10..-8.359e-11, ax2s=-3.7256e-10..-1.5598e-10, ay2c=-2.5813e-10..-8.3591e-11, ay2s=-3.1809e-11..2.7438e-11, ax3c=-1.6555e-10..-1.7124e-11, ax3s=-4.4451e-10..-1.5371e-10, ay3c=-1.6555e-10..-1.7124e-11, ay3s=-4.4505e-11..-2.0371e-11, osc_pp=0.67864..0.88313, vcore_osc=0.67955..0.82956, tone1_run_mag=1.2719, tone1_run_deg=-100.56, tone2_run_mag=0.57272, tone2_run_deg=-118.65, tone3_run_mag=0.36141, tone3_run_deg=-125.47, pm_osc_run_deg=73.989, ugf_osc_run_mhz=6.1618, vcore_q_wake_v=0.83012, vref_q_wake_v=0.82948 and 28 more
-row regulator_stability, met on the schematic: 52.8803 deg (at least 45) at x_fast_hot_lo
+ldo_loop x_fast_hot_lo: vcore_q_run_v=0.67907, vref_q_run_v=0.67887, ugf_ac=3.9094e+06..1.2214e+07, ph_ac=-119..-97.261, pm_ac_run_deg=78.092, ugf_ac_run_mhz=4.1084, ax1c=-2.3498e-10..-1.0566e-10, ax1s=-1.38e-10..-3.6819e-11, ay1c=-2.3498e-10..-1.0566e-10, ay1s=8.6572e-11..2.62e-10, ax2c=-2.5532e-10..-7.3369e-11, ax2s=-3.7746e-10..-1.7421e-10, ay2c=-2.5532e-10..-7.3368e-11, ay2s=-5.0848e-11..2.2536e-11, ax3c=-1.6554e-10..-1.3329e-11, ax3s=-4.4389e-10..-1.6911e-10, ay3c=-1.6554e-10..-1.3329e-11, ay3s=-4.3894e-11..-3.5771e-11, osc_pp=0.67132..0.88338, vcore_osc=0.67587..0.82971, tone1_run_mag=1.2915, tone1_run_deg=-101.46, tone2_run_mag=0.56246, tone2_run_deg=-119.03, tone3_run_mag=0.36149, tone3_run_deg=-125.3, pm_osc_run_deg=73.13, ugf_osc_run_mhz=6.1888, vcore_q_wake_v=0.83012, vref_q_wake_v=0.82948 and 28 more
+row regulator_stability, met on the schematic: 54.4586 deg (at least 45) at x_fast_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_fast_hot_lo.ldo_loop/spec
 exit 0
 ```
@@ -134,7 +134,7 @@ exit 0
 ## x_fast_hot_lo.mc_osc
 
 ```
-mc_osc x_fast_hot_lo: err_avg=0.00038879, vd_pp=1.3088, hr_avg=0.72229, vcore_v=0.67797, vrr_v=0.67814, vg_v=0.9987, icore=0.0017865, icore_ma=1.7865, vcore_err_mv=0.38879, osc_pp_mv=1308.8, pass_headroom_mv=722.29
+mc_osc x_fast_hot_lo: err_avg=0.0036372, vd_pp=1.2916, hr_avg=0.72859, vcore_v=0.67283, vrr_v=0.67647, vg_v=1.001, icore=0.0017472, icore_ma=1.7472, vcore_err_mv=3.6372, osc_pp_mv=1291.6, pass_headroom_mv=728.59
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_fast_hot_lo.mc_osc/spec
 exit 0
 ```
@@ -142,9 +142,9 @@ exit 0
 ## x_fast_hot_lo.startup
 
 ```
-startup x_fast_hot_lo: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=0.87645..0.87645, vcore_v=0.83262..0.83262, vrs_v=0.82952..0.82952, vrr_v=0.67823, g1a_end=0.53977, g1b_end=0.54203, te1=2.1338e-07, te2=2.1339e-07, tf3=3.1543e-07, tb1=1.2813e-07, tb2=1.2829e-07, t_vcore_ns=93.257, t_buffer_ns=8.1725, t_vfil_ns=195.3
-row replica_startup, met on the schematic: 93.2568 ns (at most 300) at x_fast_hot_lo
-row buffer_startup, met on the schematic: 8.1725 ns (at most 300) at x_fast_hot_lo
+startup x_fast_hot_lo: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=0.87633..0.87633, vcore_v=0.82743..0.82743, vrs_v=0.82942..0.82942, vrr_v=0.67812..0.67812, g1a_end=0.5421, g1b_end=0.53972, te1=2.2548e-07, te2=2.2549e-07, tf3=2.1593e-07, tb1=1.2829e-07, tb2=1.2812e-07, t_vcore_ns=105.36, t_buffer_ns=8.1775, t_vfil_ns=95.8
+row replica_startup, met on the schematic: 105.357 ns (at most 300) at x_fast_hot_lo
+row buffer_startup, met on the schematic: 8.1775 ns (at most 300) at x_fast_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_buffer, sg13g2_inv_2, devarc_lvlshift, devarc_bias and 4 more; runs in build/crossings/run.x_fast_hot_lo.startup/spec
 exit 0
 ```
@@ -152,10 +152,10 @@ exit 0
 ## x_fast_hot_lo.swing.code_0
 
 ```
-swing x_fast_hot_lo code=0.0: vdpp=1.3357, vcore_v=0.674..0.674, vcore_s_v=0.78042..0.78042, xmax=0.68864..0.82573, xmin=-0.82572..0.064483, vdiff_pp_mv=1335.7, v_lv_max_v=0.82573, v_lv_min_v=-0.014327
-swing x_fast_hot_lo code=0.0 vdd=1.08: vdpp=1.3357, vcore_v=0.674..0.674, vcore_s_v=0.78042..0.78042, xmax=0.68864..0.82573, xmin=-0.82572..0.064483, vdiff_pp_mv=1335.7, v_lv_max_v=0.82573, v_lv_min_v=-0.014327
-swing x_fast_hot_lo code=0.0 vdd=1.32: vdpp=1.3382, vcore_v=0.67402..0.67402, vcore_s_v=0.78007..0.78007, xmax=0.6887..0.82603, xmin=-0.82685..0.064294, vdiff_pp_mv=1338.2, v_lv_max_v=0.82685, v_lv_min_v=-0.014574
-row swing, met on the schematic: 1335.74 mV (at least 500) at x_fast_hot_lo code=0.0
+swing x_fast_hot_lo code=0.0: vdpp=1.3242, vcore_v=0.6696..0.66961, vcore_s_v=0.78042..0.78042, xmax=0.68864..0.82573, xmin=-0.82572..0.064483, vdiff_pp_mv=1324.2, v_lv_max_v=0.82573, v_lv_min_v=-0.014327
+swing x_fast_hot_lo code=0.0 vdd=1.08: vdpp=1.3242, vcore_v=0.6696..0.66961, vcore_s_v=0.78042..0.78042, xmax=0.68864..0.82573, xmin=-0.82572..0.064483, vdiff_pp_mv=1324.2, v_lv_max_v=0.82573, v_lv_min_v=-0.014327
+swing x_fast_hot_lo code=0.0 vdd=1.32: vdpp=1.3266, vcore_v=0.66961, vcore_s_v=0.78007..0.78007, xmax=0.6887..0.82603, xmin=-0.82685..0.064294, vdiff_pp_mv=1326.6, v_lv_max_v=0.82685, v_lv_min_v=-0.014574
+row swing, met on the schematic: 1324.17 mV (at least 500) at x_fast_hot_lo code=0.0
 row lv_peak_stress, met on the schematic: 0.826851 V (at most 1.32) at x_fast_hot_lo code=0.0 vdd=1.32; 2 values from 0.82573 to 0.82685
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_hot_lo.swing.code_0/spec
 exit 0
@@ -164,10 +164,10 @@ exit 0
 ## x_fast_hot_lo.swing.code_7
 
 ```
-swing x_fast_hot_lo code=7.0: vdpp=1.2993, vcore_v=0.6736..0.67361, vcore_s_v=0.77626..0.77626, xmax=0.022509..0.80449, xmin=-0.80539..-0.0094576, vdiff_pp_mv=1299.3, v_lv_max_v=0.80539, v_lv_min_v=-0.031102
-swing x_fast_hot_lo code=7.0 vdd=1.08: vdpp=1.2993, vcore_v=0.6736..0.67361, vcore_s_v=0.77626..0.77626, xmax=0.022509..0.80449, xmin=-0.80539..-0.0094576, vdiff_pp_mv=1299.3, v_lv_max_v=0.80539, v_lv_min_v=-0.031102
-swing x_fast_hot_lo code=7.0 vdd=1.32: vdpp=1.305, vcore_v=0.6736..0.6736, vcore_s_v=0.77569..0.77569, xmax=0.018624..0.80568, xmin=-0.80725..-0.010021, vdiff_pp_mv=1305, v_lv_max_v=0.80725, v_lv_min_v=-0.029696
-row swing, met on the schematic: 1299.33 mV (at least 500) at x_fast_hot_lo code=7.0
+swing x_fast_hot_lo code=7.0: vdpp=1.2859, vcore_v=0.66945..0.66946, vcore_s_v=0.77626..0.77626, xmax=0.022239..0.80449, xmin=-0.80539..-0.0094576, vdiff_pp_mv=1285.9, v_lv_max_v=0.80539, v_lv_min_v=-0.031102
+swing x_fast_hot_lo code=7.0 vdd=1.08: vdpp=1.2859, vcore_v=0.66945..0.66946, vcore_s_v=0.77626..0.77626, xmax=0.022239..0.80449, xmin=-0.80539..-0.0094576, vdiff_pp_mv=1285.9, v_lv_max_v=0.80539, v_lv_min_v=-0.031102
+swing x_fast_hot_lo code=7.0 vdd=1.32: vdpp=1.2914, vcore_v=0.66941..0.66941, vcore_s_v=0.77569..0.77569, xmax=0.018479..0.80568, xmin=-0.80725..-0.010021, vdiff_pp_mv=1291.4, v_lv_max_v=0.80725, v_lv_min_v=-0.029696
+row swing, met on the schematic: 1285.9 mV (at least 500) at x_fast_hot_lo code=7.0
 row lv_peak_stress, met on the schematic: 0.807249 V (at most 1.32) at x_fast_hot_lo code=7.0 vdd=1.32; 2 values from 0.80539 to 0.80725
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_fast_hot_lo.swing.code_7/spec
 exit 0
@@ -192,8 +192,8 @@ exit 0
 ## x_slow_hot_lo.kick
 
 ```
-kick x_slow_hot_lo: p=2.0484..2.25, wpp=0.023952..1.4182, q=3.511e-07, t_start_ns=2.25, kick_pp_mv=2250, nokick_pp_mv=0.0003511, nokick_late_pp_mv=2048.4
-row kick_needed, met on the schematic: 0.000351101 mV (at most 50) at x_slow_hot_lo
+kick x_slow_hot_lo: p=2.0485..2.25, wpp=0.023952..1.4182, q=3.5234e-07, t_start_ns=2.25, kick_pp_mv=2250, nokick_pp_mv=0.00035234, nokick_late_pp_mv=2048.5
+row kick_needed, met on the schematic: 0.00035234 mV (at most 50) at x_slow_hot_lo
 row kick_starts, met on the schematic: 2.25 ns (at most 5) at x_slow_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_slow_hot_lo.kick/spec
 exit 0
@@ -202,10 +202,10 @@ exit 0
 ## x_slow_hot_lo.ldo_loop
 
 ```
-ldo_loop x_slow_hot_lo: vcore_q_run_v=0.93158, vref_q_run_v=0.93156, ugf_ac=3.2411e+06..1.0186e+07, ph_ac=-118.89..-96.454, pm_ac_run_deg=78.737, ugf_ac_run_mhz=3.3569, ax1c=-2.3195e-10..-1.351e-10, ax1s=-1.5358e-10..1.7922e-11, ay1c=-2.3195e-10..-1.351e-10, ay1s=9.4665e-11..2.4642e-10, ax2c=-2.4716e-10..-9.1735e-11, ax2s=-3.9462e-10..-1.5411e-10, ay2c=-2.4716e-10..-9.1735e-11, ay2s=-3.3797e-11..5.3836e-12, ax3c=-1.5317e-10..-1.6636e-11, ax3s=-4.4465e-10..-1.4061e-10, ay3c=-1.5317e-10..-1.6636e-11, ay3s=-4.465e-11..-7.2758e-12, osc_pp=0.94814..1.1413, vcore_osc=0.93398..1.0771, tone1_run_mag=1.2165, tone1_run_deg=-99.758, tone2_run_mag=0.53093, tone2_run_deg=-120.81, tone3_run_mag=0.33924, tone3_run_deg=-125.26, pm_osc_run_deg=75.266, ugf_osc_run_mhz=5.8901, vcore_q_wake_v=1.0785, vref_q_wake_v=1.078 and 28 more
-row regulator_stability, missed on the schematic: 38.7963 deg (at least 45) at x_slow_hot_lo
+ldo_loop x_slow_hot_lo: vcore_q_run_v=0.93158, vref_q_run_v=0.93156, ugf_ac=3.2411e+06..1.0186e+07, ph_ac=-119.04..-96.454, pm_ac_run_deg=78.736, ugf_ac_run_mhz=3.357, ax1c=-2.3265e-10..-1.1282e-10, ax1s=-1.5212e-10..-4.9257e-11, ay1c=-2.3265e-10..-1.1282e-10, ay1s=8.2153e-11..2.4788e-10, ax2c=-2.4769e-10..-6.2812e-11, ax2s=-3.9634e-10..-1.7882e-10, ay2c=-2.4769e-10..-6.2811e-11, ay2s=-5.5604e-11..3.6561e-12, ax3c=-1.5314e-10..-8.9846e-12, ax3s=-4.4489e-10..-1.6623e-10, ay3c=-1.5314e-10..-8.9844e-12, ay3s=-4.4888e-11..-3.2891e-11, osc_pp=0.94311..1.1409, vcore_osc=0.93203..1.0774, tone1_run_mag=1.223, tone1_run_deg=-100.01, tone2_run_mag=0.53002, tone2_run_deg=-121.16, tone3_run_mag=0.33917, tone3_run_deg=-125.33, pm_osc_run_deg=74.901, ugf_osc_run_mhz=5.9081, vcore_q_wake_v=1.0785, vref_q_wake_v=1.078 and 28 more
+row regulator_stability, met on the schematic: 53.1022 deg (at least 45) at x_slow_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_slow_hot_lo.ldo_loop/spec
-exit 1
+exit 0
 ```
 
 ## x_slow_hot_lo.margin
@@ -219,7 +219,7 @@ exit 0
 ## x_slow_hot_lo.mc_osc
 
 ```
-mc_osc x_slow_hot_lo: err_avg=0.010893, vd_pp=1.8668, hr_avg=0.40607, vcore_v=0.9417, vrr_v=0.93081, vg_v=0.80715, icore=0.0029671, icore_ma=2.9672, vcore_err_mv=10.893, osc_pp_mv=1866.8, pass_headroom_mv=406.07
+mc_osc x_slow_hot_lo: err_avg=0.010567, vd_pp=1.8634, hr_avg=0.40739, vcore_v=0.94042, vrr_v=0.92986, vg_v=0.80764, icore=0.0029537, icore_ma=2.9537, vcore_err_mv=10.567, osc_pp_mv=1863.4, pass_headroom_mv=407.39
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_slow_hot_lo.mc_osc/spec
 exit 0
 ```
@@ -227,9 +227,9 @@ exit 0
 ## x_slow_hot_lo.startup
 
 ```
-startup x_slow_hot_lo: tf3=none, t_re=1.2016e-07, t_be=1.2014e-07, vcore_max_v=1.1485..1.1485, vcore_v=1.0767, vrs_v=1.0781..1.0781, vrr_v=0.92545..0.92545, g1a_end=0.52857, g1b_end=0.52954, te1=2.6457e-07, te2=2.6457e-07, tb1=2.4007e-07, tb2=2.3952e-07, t_vcore_ns=144.41, t_buffer_ns=119.92, e3_end=0.015491, vfil_err_end_mv=15.491
-row replica_startup, met on the schematic: 144.41 ns (at most 300) at x_slow_hot_lo
-row buffer_startup, met on the schematic: 119.924 ns (at most 300) at x_slow_hot_lo
+startup x_slow_hot_lo: t_re=1.2016e-07, t_be=1.2014e-07, vcore_max_v=1.1491..1.1491, vcore_v=1.0765..1.0765, vrs_v=1.0779..1.0779, vrr_v=0.9319..0.9319, g1a_end=0.53124, g1b_end=0.52675, te1=2.7837e-07, te2=2.7816e-07, tf3=3.6961e-07, tb1=2.517e-07, tb2=2.5426e-07, t_vcore_ns=158.21, t_buffer_ns=134.12, t_vfil_ns=249.44
+row replica_startup, met on the schematic: 158.208 ns (at most 300) at x_slow_hot_lo
+row buffer_startup, met on the schematic: 134.123 ns (at most 300) at x_slow_hot_lo
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_buffer, sg13g2_inv_2, devarc_lvlshift, devarc_bias and 4 more; runs in build/crossings/run.x_slow_hot_lo.startup/spec
 exit 0
 ```
@@ -237,10 +237,10 @@ exit 0
 ## x_slow_hot_lo.swing.code_0
 
 ```
-swing x_slow_hot_lo code=0.0: vdpp=1.9198, vcore_v=0.93931..0.93931, vcore_s_v=0.99829..0.9983, xmax=0.91723..1.0684, xmin=-1.0638..0.082771, vdiff_pp_mv=1919.8, v_lv_max_v=1.0683, v_lv_min_v=-0.015326
-swing x_slow_hot_lo code=0.0 vdd=1.08: vdpp=1.9198, vcore_v=0.93931..0.93931, vcore_s_v=0.99829..0.9983, xmax=0.91723..1.0684, xmin=-1.0638..0.082771, vdiff_pp_mv=1919.8, v_lv_max_v=1.0683, v_lv_min_v=-0.015326
-swing x_slow_hot_lo code=0.0 vdd=1.32: vdpp=1.9196, vcore_v=0.93886..0.93886, vcore_s_v=0.99542..0.99542, xmax=0.91648..1.0669, xmin=-1.067..0.082893, vdiff_pp_mv=1919.6, v_lv_max_v=1.067, v_lv_min_v=-0.015295
-row swing, met on the schematic: 1919.76 mV (at least 500) at x_slow_hot_lo code=0.0
+swing x_slow_hot_lo code=0.0: vdpp=1.9174, vcore_v=0.93841..0.93841, vcore_s_v=0.99829..0.9983, xmax=0.91723..1.0684, xmin=-1.0638..0.082771, vdiff_pp_mv=1917.4, v_lv_max_v=1.0683, v_lv_min_v=-0.015326
+swing x_slow_hot_lo code=0.0 vdd=1.08: vdpp=1.9174, vcore_v=0.93841..0.93841, vcore_s_v=0.99829..0.9983, xmax=0.91723..1.0684, xmin=-1.0638..0.082771, vdiff_pp_mv=1917.4, v_lv_max_v=1.0683, v_lv_min_v=-0.015326
+swing x_slow_hot_lo code=0.0 vdd=1.32: vdpp=1.9176, vcore_v=0.93797..0.93797, vcore_s_v=0.99542..0.99542, xmax=0.91648..1.0669, xmin=-1.067..0.082893, vdiff_pp_mv=1917.5, v_lv_max_v=1.067, v_lv_min_v=-0.015295
+row swing, met on the schematic: 1917.37 mV (at least 500) at x_slow_hot_lo code=0.0
 row lv_peak_stress, met on the schematic: 1.06835 V (at most 1.32) at x_slow_hot_lo code=0.0 vdd=1.08; 2 values from 1.067 to 1.0683
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_slow_hot_lo.swing.code_0/spec
 exit 0
@@ -249,10 +249,10 @@ exit 0
 ## x_slow_hot_lo.swing.code_7
 
 ```
-swing x_slow_hot_lo code=7.0: vdpp=1.846, vcore_v=0.9338, vcore_s_v=1.0063, xmax=0.029887..1.0289, xmin=-1.0277..-0.0080834, vdiff_pp_mv=1846, v_lv_max_v=1.0289, v_lv_min_v=-0.060421
-swing x_slow_hot_lo code=7.0 vdd=1.08: vdpp=1.846, vcore_v=0.9338, vcore_s_v=1.0063, xmax=0.029887..1.0289, xmin=-1.0277..-0.0080834, vdiff_pp_mv=1846, v_lv_max_v=1.0289, v_lv_min_v=-0.060421
-swing x_slow_hot_lo code=7.0 vdd=1.32: vdpp=1.8544, vcore_v=0.9339..0.9339, vcore_s_v=1.0003..1.0003, xmax=0.027464..1.033, xmin=-1.0283..-0.0087532, vdiff_pp_mv=1854.5, v_lv_max_v=1.033, v_lv_min_v=-0.055948
-row swing, met on the schematic: 1846.03 mV (at least 500) at x_slow_hot_lo code=7.0
+swing x_slow_hot_lo code=7.0: vdpp=1.8449, vcore_v=0.93358..0.93358, vcore_s_v=1.0063, xmax=0.029797..1.0289, xmin=-1.0277..-0.0080834, vdiff_pp_mv=1844.9, v_lv_max_v=1.0289, v_lv_min_v=-0.060421
+swing x_slow_hot_lo code=7.0 vdd=1.08: vdpp=1.8449, vcore_v=0.93358..0.93358, vcore_s_v=1.0063, xmax=0.029797..1.0289, xmin=-1.0277..-0.0080834, vdiff_pp_mv=1844.9, v_lv_max_v=1.0289, v_lv_min_v=-0.060421
+swing x_slow_hot_lo code=7.0 vdd=1.32: vdpp=1.8533, vcore_v=0.93363..0.93363, vcore_s_v=1.0003..1.0003, xmax=0.027356..1.033, xmin=-1.0283..-0.0087532, vdiff_pp_mv=1853.3, v_lv_max_v=1.033, v_lv_min_v=-0.055948
+row swing, met on the schematic: 1844.92 mV (at least 500) at x_slow_hot_lo code=7.0
 row lv_peak_stress, met on the schematic: 1.03297 V (at most 1.32) at x_slow_hot_lo code=7.0 vdd=1.32; 2 values from 1.0289 to 1.033
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_slow_hot_lo.swing.code_7/spec
 exit 0
@@ -277,8 +277,8 @@ exit 0
 ## x_typ_passives_bcs.kick
 
 ```
-kick x_typ_passives_bcs: p=2.1958..2.2249, wpp=0.055172..1.5489, q=5.0951e-07, t_start_ns=1.5, kick_pp_mv=2224.9, nokick_pp_mv=0.00050951, nokick_late_pp_mv=2195.8
-row kick_needed, met on the schematic: 0.000509506 mV (at most 50) at x_typ_passives_bcs
+kick x_typ_passives_bcs: p=2.1958..2.2249, wpp=0.055172..1.5489, q=5.3507e-07, t_start_ns=1.5, kick_pp_mv=2224.9, nokick_pp_mv=0.00053507, nokick_late_pp_mv=2195.8
+row kick_needed, met on the schematic: 0.000535066 mV (at most 50) at x_typ_passives_bcs
 row kick_starts, met on the schematic: 1.5 ns (at most 5) at x_typ_passives_bcs
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_bcs.kick/spec
 exit 0
@@ -287,8 +287,8 @@ exit 0
 ## x_typ_passives_bcs.ldo_loop
 
 ```
-ldo_loop x_typ_passives_bcs: vcore_q_run_v=0.88386, vref_q_run_v=0.88371, ugf_ac=4.45e+06..1.3744e+07, ph_ac=-119.36..-98.002, pm_ac_run_deg=77.928, ugf_ac_run_mhz=4.6655, ax1c=-2.1252e-10..-5.498e-11, ax1s=-1.0315e-10..-9.3619e-12, ay1c=-2.1252e-10..-5.4983e-11, ay1s=1.1923e-10..2.9685e-10, ax2c=-2.8302e-10..-9.8788e-11, ax2s=-2.8593e-10..-1.4515e-10, ay2c=-2.8302e-10..-9.8789e-11, ay2s=-1.4133e-11..1.1407e-10, ax3c=-2.2094e-10..-2.431e-11, ax3s=-4.1359e-10..-1.8533e-10, ay3c=-2.2094e-10..-2.4309e-11, ay3s=-5.4816e-11..-1.3587e-11, osc_pp=0.92142..1.1024, vcore_osc=0.88403..1.0202, tone1_run_mag=1.5454, tone1_run_deg=-99.71, tone2_run_mag=0.75847, tone2_run_deg=-112.75, tone3_run_mag=0.47207, tone3_run_deg=-121.63, pm_osc_run_deg=72.312, ugf_osc_run_mhz=7.6398, vcore_q_wake_v=1.0211, vref_q_wake_v=1.0206 and 28 more
-row regulator_stability, met on the schematic: 53.1311 deg (at least 45) at x_typ_passives_bcs
+ldo_loop x_typ_passives_bcs: vcore_q_run_v=0.88386, vref_q_run_v=0.88371, ugf_ac=4.45e+06..1.3803e+07, ph_ac=-119.68..-98.002, pm_ac_run_deg=77.926, ugf_ac_run_mhz=4.6656, ax1c=-2.1628e-10..-9.0274e-11, ax1s=-9.6872e-11..-1.8745e-11, ay1c=-2.1628e-10..-9.0275e-11, ay1s=1.1095e-10..3.0313e-10, ax2c=-2.8368e-10..-1.2054e-10, ax2s=-2.8947e-10..-1.5147e-10, ay2c=-2.8368e-10..-1.2054e-10, ay2s=-2.2342e-11..1.1053e-10, ax3c=-2.2812e-10..-3.7066e-11, ax3s=-4.1638e-10..-1.8171e-10, ay3c=-2.2812e-10..-3.7066e-11, ay3s=-5.2711e-11..-1.6379e-11, osc_pp=0.9171..1.1033, vcore_osc=0.88254..1.0203, tone1_run_mag=1.5713, tone1_run_deg=-101.38, tone2_run_mag=0.75117, tone2_run_deg=-113.13, tone3_run_mag=0.48172, tone3_run_deg=-122.82, pm_osc_run_deg=71.423, ugf_osc_run_mhz=7.6436, vcore_q_wake_v=1.0211, vref_q_wake_v=1.0206 and 28 more
+row regulator_stability, met on the schematic: 52.2192 deg (at least 45) at x_typ_passives_bcs
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_typ_passives_bcs.ldo_loop/spec
 exit 0
 ```
@@ -304,7 +304,7 @@ exit 0
 ## x_typ_passives_bcs.mc_osc
 
 ```
-mc_osc x_typ_passives_bcs: err_avg=0.0016993, vd_pp=1.8054, hr_avg=0.68067, vcore_v=0.8848, vrr_v=0.88312, vg_v=1.0168, icore=0.002644, icore_ma=2.644, vcore_err_mv=1.6993, osc_pp_mv=1805.4, pass_headroom_mv=680.67
+mc_osc x_typ_passives_bcs: err_avg=0.0010388, vd_pp=1.7947, hr_avg=0.68498, vcore_v=0.88112, vrr_v=0.88183, vg_v=1.0183, icore=0.0026202, icore_ma=2.6202, vcore_err_mv=1.0388, osc_pp_mv=1794.7, pass_headroom_mv=684.98
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_typ_passives_bcs.mc_osc/spec
 exit 0
 ```
@@ -312,9 +312,9 @@ exit 0
 ## x_typ_passives_bcs.startup
 
 ```
-startup x_typ_passives_bcs: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=1.0856..1.0856, vcore_v=1.0187..1.0187, vrs_v=1.0206..1.0206, vrr_v=0.88287..0.88287, g1a_end=0.59559, g1b_end=0.59518, te1=2.4129e-07, te2=2.4129e-07, tf3=3.4598e-07, tb1=1.2846e-07, tb2=1.2843e-07, t_vcore_ns=121.16, t_buffer_ns=8.3429, t_vfil_ns=225.85
-row replica_startup, met on the schematic: 121.162 ns (at most 300) at x_typ_passives_bcs
-row buffer_startup, met on the schematic: 8.3429 ns (at most 300) at x_typ_passives_bcs
+startup x_typ_passives_bcs: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=1.0858..1.0858, vcore_v=1.025..1.025, vrs_v=1.0206..1.0206, vrr_v=0.88274..0.88274, g1a_end=0.59668, g1b_end=0.59405, te1=2.5322e-07, te2=2.5322e-07, tf3=2.2817e-07, tb1=1.2853e-07, tb2=1.2836e-07, t_vcore_ns=133.09, t_buffer_ns=8.4124, t_vfil_ns=108.04
+row replica_startup, met on the schematic: 133.089 ns (at most 300) at x_typ_passives_bcs
+row buffer_startup, met on the schematic: 8.4124 ns (at most 300) at x_typ_passives_bcs
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_buffer, sg13g2_inv_2, devarc_lvlshift, devarc_bias and 4 more; runs in build/crossings/run.x_typ_passives_bcs.startup/spec
 exit 0
 ```
@@ -322,10 +322,10 @@ exit 0
 ## x_typ_passives_bcs.swing.code_0
 
 ```
-swing x_typ_passives_bcs code=0.0: vdpp=1.826, vcore_v=0.88092..0.88092, vcore_s_v=0.92943..0.92943, xmax=0.84924..1.0155, xmin=-1.0136..0.081868, vdiff_pp_mv=1826, v_lv_max_v=1.0155, v_lv_min_v=-0.017811
-swing x_typ_passives_bcs code=0.0 vdd=1.08: vdpp=1.8259, vcore_v=0.88094..0.88094, vcore_s_v=0.93045..0.93046, xmax=0.85004..1.0165, xmin=-1.0139..0.081771, vdiff_pp_mv=1825.9, v_lv_max_v=1.0165, v_lv_min_v=-0.017806
-swing x_typ_passives_bcs code=0.0 vdd=1.32: vdpp=1.8272, vcore_v=0.88089..0.88089, vcore_s_v=0.92884..0.92884, xmax=0.84852..1.0149, xmin=-1.0136..0.081965, vdiff_pp_mv=1827.2, v_lv_max_v=1.0149, v_lv_min_v=-0.017971
-row swing, met on the schematic: 1826.03 mV (at least 500) at x_typ_passives_bcs code=0.0
+swing x_typ_passives_bcs code=0.0: vdpp=1.8172, vcore_v=0.87777..0.87777, vcore_s_v=0.92943..0.92943, xmax=0.84924..1.0155, xmin=-1.0136..0.081868, vdiff_pp_mv=1817.2, v_lv_max_v=1.0155, v_lv_min_v=-0.017811
+swing x_typ_passives_bcs code=0.0 vdd=1.08: vdpp=1.8168, vcore_v=0.87779..0.87779, vcore_s_v=0.93045..0.93046, xmax=0.85004..1.0165, xmin=-1.0139..0.081771, vdiff_pp_mv=1816.8, v_lv_max_v=1.0165, v_lv_min_v=-0.017806
+swing x_typ_passives_bcs code=0.0 vdd=1.32: vdpp=1.8182, vcore_v=0.87774..0.87774, vcore_s_v=0.92884..0.92884, xmax=0.84852..1.0149, xmin=-1.0136..0.081965, vdiff_pp_mv=1818.2, v_lv_max_v=1.0149, v_lv_min_v=-0.017971
+row swing, met on the schematic: 1817.17 mV (at least 500) at x_typ_passives_bcs code=0.0
 row lv_peak_stress, met on the schematic: 1.01653 V (at most 1.32) at x_typ_passives_bcs code=0.0 vdd=1.08; 2 values from 1.0149 to 1.0165
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_bcs.swing.code_0/spec
 exit 0
@@ -334,10 +334,10 @@ exit 0
 ## x_typ_passives_bcs.swing.code_7
 
 ```
-swing x_typ_passives_bcs code=7.0: vdpp=1.8029, vcore_v=0.88156..0.88156, vcore_s_v=0.92644..0.92644, xmax=0.026847..0.98991, xmin=-0.99539..-0.013963, vdiff_pp_mv=1802.9, v_lv_max_v=0.99539, v_lv_min_v=-0.047693
-swing x_typ_passives_bcs code=7.0 vdd=1.08: vdpp=1.8001, vcore_v=0.88163..0.88163, vcore_s_v=0.92761..0.92761, xmax=0.029474..0.99053, xmin=-0.99481..-0.013541, vdiff_pp_mv=1800.1, v_lv_max_v=0.99481, v_lv_min_v=-0.049405
-swing x_typ_passives_bcs code=7.0 vdd=1.32: vdpp=1.8048, vcore_v=0.8815..0.8815, vcore_s_v=0.92578..0.92578, xmax=0.023901..0.98984, xmin=-0.99549..-0.014252, vdiff_pp_mv=1804.8, v_lv_max_v=0.99549, v_lv_min_v=-0.04664
-row swing, met on the schematic: 1802.92 mV (at least 500) at x_typ_passives_bcs code=7.0
+swing x_typ_passives_bcs code=7.0: vdpp=1.7941, vcore_v=0.8786..0.8786, vcore_s_v=0.92644..0.92644, xmax=0.026847..0.98991, xmin=-0.99539..-0.013963, vdiff_pp_mv=1794.1, v_lv_max_v=0.99539, v_lv_min_v=-0.047693
+swing x_typ_passives_bcs code=7.0 vdd=1.08: vdpp=1.7911, vcore_v=0.87868..0.87868, vcore_s_v=0.92761..0.92761, xmax=0.029197..0.99053, xmin=-0.99481..-0.013541, vdiff_pp_mv=1791.1, v_lv_max_v=0.99481, v_lv_min_v=-0.049405
+swing x_typ_passives_bcs code=7.0 vdd=1.32: vdpp=1.7961, vcore_v=0.87854..0.87854, vcore_s_v=0.92578, xmax=0.023901..0.98984, xmin=-0.99549..-0.014252, vdiff_pp_mv=1796.2, v_lv_max_v=0.99549, v_lv_min_v=-0.04664
+row swing, met on the schematic: 1794.1 mV (at least 500) at x_typ_passives_bcs code=7.0
 row lv_peak_stress, met on the schematic: 0.995488 V (at most 1.32) at x_typ_passives_bcs code=7.0 vdd=1.32; 2 values from 0.99481 to 0.99549
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_bcs.swing.code_7/spec
 exit 0
@@ -362,8 +362,8 @@ exit 0
 ## x_typ_passives_wcs.kick
 
 ```
-kick x_typ_passives_wcs: p=2.0361..2.195, wpp=0.039072..1.2034, q=4.056e-08, t_start_ns=1.75, kick_pp_mv=2195, nokick_pp_mv=4.056e-05, nokick_late_pp_mv=2036.1
-row kick_needed, met on the schematic: 4.056e-05 mV (at most 50) at x_typ_passives_wcs
+kick x_typ_passives_wcs: p=2.0571..2.195, wpp=0.039072..1.2034, q=1.4648e-07, t_start_ns=1.75, kick_pp_mv=2195, nokick_pp_mv=0.00014648, nokick_late_pp_mv=2057.1
+row kick_needed, met on the schematic: 0.000146482 mV (at most 50) at x_typ_passives_wcs
 row kick_starts, met on the schematic: 1.75 ns (at most 5) at x_typ_passives_wcs
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_wcs.kick/spec
 exit 0
@@ -372,8 +372,8 @@ exit 0
 ## x_typ_passives_wcs.ldo_loop
 
 ```
-ldo_loop x_typ_passives_wcs: vcore_q_run_v=0.88387, vref_q_run_v=0.88371, ugf_ac=3.9011e+06..1.1871e+07, ph_ac=-119.91..-97.706, pm_ac_run_deg=77.796, ugf_ac_run_mhz=4.0604, ax1c=-2.2802e-10..-7.3791e-11, ax1s=-1.2265e-10..-3.4885e-12, ay1c=-2.2802e-10..-7.3794e-11, ay1s=1.2849e-10..2.7735e-10, ax2c=-2.7413e-10..-9.0978e-11, ax2s=-3.3046e-10..-1.4999e-10, ay2c=-2.7413e-10..-9.0979e-11, ay2s=-1.6978e-11..6.9539e-11, ax3c=-1.9391e-10..-9.2723e-12, ax3s=-4.3843e-10..-1.6479e-10, ay3c=-1.9391e-10..-9.2723e-12, ay3s=-3.8435e-11..-3.145e-11, osc_pp=0.90975..1.0931, vcore_osc=0.88407..1.0198, tone1_run_mag=1.3868, tone1_run_deg=-101.15, tone2_run_mag=0.65869, tone2_run_deg=-115.44, tone3_run_mag=0.41236, tone3_run_deg=-125.07, pm_osc_run_deg=72.572, ugf_osc_run_mhz=6.7793, vcore_q_wake_v=1.0211, vref_q_wake_v=1.0206 and 28 more
-row regulator_stability, met on the schematic: 48.1947 deg (at least 45) at x_typ_passives_wcs
+ldo_loop x_typ_passives_wcs: vcore_q_run_v=0.88387, vref_q_run_v=0.88371, ugf_ac=3.9011e+06..1.1911e+07, ph_ac=-120.18..-97.706, pm_ac_run_deg=77.795, ugf_ac_run_mhz=4.0605, ax1c=-2.2946e-10..-1.0507e-10, ax1s=-1.2066e-10..-2.8959e-11, ay1c=-2.2946e-10..-1.0507e-10, ay1s=1.004e-10..2.7934e-10, ax2c=-2.7172e-10..-9.4932e-11, ax2s=-3.3211e-10..-1.7666e-10, ay2c=-2.7172e-10..-9.4931e-11, ay2s=-4.4134e-11..6.7886e-11, ax3c=-1.9218e-10..-2.2291e-11, ax3s=-4.3846e-10..-1.746e-10, ay3c=-1.9218e-10..-2.2291e-11, ay3s=-4.3886e-11..-3.8456e-11, osc_pp=0.9059..1.0927, vcore_osc=0.88278..1.0203, tone1_run_mag=1.3944, tone1_run_deg=-101.66, tone2_run_mag=0.65269, tone2_run_deg=-115.26, tone3_run_mag=0.40939, tone3_run_deg=-124.98, pm_osc_run_deg=72.381, ugf_osc_run_mhz=6.7735, vcore_q_wake_v=1.0211, vref_q_wake_v=1.0206 and 28 more
+row regulator_stability, met on the schematic: 52.444 deg (at least 45) at x_typ_passives_wcs
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_typ_passives_wcs.ldo_loop/spec
 exit 0
 ```
@@ -389,7 +389,7 @@ exit 0
 ## x_typ_passives_wcs.mc_osc
 
 ```
-mc_osc x_typ_passives_wcs: err_avg=0.0025915, vd_pp=1.7772, hr_avg=0.67329, vcore_v=0.88567, vrr_v=0.88307, vg_v=1.0095, icore=0.0028532, icore_ma=2.8532, vcore_err_mv=2.5915, osc_pp_mv=1777.2, pass_headroom_mv=673.29
+mc_osc x_typ_passives_wcs: err_avg=0.0010177, vd_pp=1.7684, hr_avg=0.67655, vcore_v=0.88281, vrr_v=0.8818, vg_v=1.0106, icore=0.0028271, icore_ma=2.8271, vcore_err_mv=1.0176, osc_pp_mv=1768.4, pass_headroom_mv=676.55
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_lvlshift, devarc_bias, devarc_replica, devarc_reffilt and 2 more; runs in build/crossings/run.x_typ_passives_wcs.mc_osc/spec
 exit 0
 ```
@@ -397,9 +397,9 @@ exit 0
 ## x_typ_passives_wcs.startup
 
 ```
-startup x_typ_passives_wcs: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=1.0909..1.0909, vcore_v=1.0195..1.0195, vrs_v=1.0206..1.0206, vrr_v=0.88277..0.88277, g1a_end=0.5955, g1b_end=0.59638, te1=2.6018e-07, te2=2.5998e-07, tf3=3.9396e-07, tb1=2.3471e-07, tb2=2.3421e-07, t_vcore_ns=140.05, t_buffer_ns=114.6, t_vfil_ns=273.83
-row replica_startup, met on the schematic: 140.052 ns (at most 300) at x_typ_passives_wcs
-row buffer_startup, met on the schematic: 114.597 ns (at most 300) at x_typ_passives_wcs
+startup x_typ_passives_wcs: t_re=1.2013e-07, t_be=1.2012e-07, vcore_max_v=1.0903..1.0903, vcore_v=1.0226..1.0226, vrs_v=1.0206..1.0206, vrr_v=0.88273..0.88273, g1a_end=0.59469, g1b_end=0.59712, te1=2.7145e-07, te2=2.7145e-07, tf3=2.4762e-07, tb1=2.4719e-07, tb2=2.458e-07, t_vcore_ns=151.32, t_buffer_ns=127.07, t_vfil_ns=127.49
+row replica_startup, met on the schematic: 151.321 ns (at most 300) at x_typ_passives_wcs
+row buffer_startup, met on the schematic: 127.074 ns (at most 300) at x_typ_passives_wcs
 Not a sign-off. Schematic of sg13g2_buf_1, devarc_buffer, sg13g2_inv_2, devarc_lvlshift, devarc_bias and 4 more; runs in build/crossings/run.x_typ_passives_wcs.startup/spec
 exit 0
 ```
@@ -407,10 +407,10 @@ exit 0
 ## x_typ_passives_wcs.swing.code_0
 
 ```
-swing x_typ_passives_wcs code=0.0: vdpp=1.8057, vcore_v=0.8787..0.8787, vcore_s_v=0.93775..0.93775, xmax=0.87475..1.0177, xmin=-1.0156..0.070923, vdiff_pp_mv=1805.7, v_lv_max_v=1.0177, v_lv_min_v=-0.016551
-swing x_typ_passives_wcs code=0.0 vdd=1.08: vdpp=1.8047, vcore_v=0.87882..0.87882, vcore_s_v=0.93881..0.93881, xmax=0.87437..1.016, xmin=-1.017..0.071042, vdiff_pp_mv=1804.7, v_lv_max_v=1.017, v_lv_min_v=-0.016554
-swing x_typ_passives_wcs code=0.0 vdd=1.32: vdpp=1.807, vcore_v=0.87865..0.87865, vcore_s_v=0.93708..0.93708, xmax=0.87588..1.0182, xmin=-1.0156..0.070892, vdiff_pp_mv=1807, v_lv_max_v=1.0182, v_lv_min_v=-0.016626
-row swing, met on the schematic: 1805.67 mV (at least 500) at x_typ_passives_wcs code=0.0
+swing x_typ_passives_wcs code=0.0: vdpp=1.7994, vcore_v=0.87661..0.87661, vcore_s_v=0.93775..0.93775, xmax=0.87475..1.0177, xmin=-1.0156..0.070923, vdiff_pp_mv=1799.4, v_lv_max_v=1.0177, v_lv_min_v=-0.016551
+swing x_typ_passives_wcs code=0.0 vdd=1.08: vdpp=1.7984, vcore_v=0.87673..0.87673, vcore_s_v=0.93881..0.93881, xmax=0.87437..1.016, xmin=-1.017..0.071042, vdiff_pp_mv=1798.4, v_lv_max_v=1.017, v_lv_min_v=-0.016554
+swing x_typ_passives_wcs code=0.0 vdd=1.32: vdpp=1.8006, vcore_v=0.87655..0.87655, vcore_s_v=0.93708..0.93708, xmax=0.87588..1.0182, xmin=-1.0156..0.070892, vdiff_pp_mv=1800.6, v_lv_max_v=1.0182, v_lv_min_v=-0.016626
+row swing, met on the schematic: 1799.37 mV (at least 500) at x_typ_passives_wcs code=0.0
 row lv_peak_stress, met on the schematic: 1.0182 V (at most 1.32) at x_typ_passives_wcs code=0.0 vdd=1.32; 2 values from 1.017 to 1.0182
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_wcs.swing.code_0/spec
 exit 0
@@ -419,10 +419,10 @@ exit 0
 ## x_typ_passives_wcs.swing.code_7
 
 ```
-swing x_typ_passives_wcs code=7.0: vdpp=1.7649, vcore_v=0.87745..0.87745, vcore_s_v=0.93882..0.93882, xmax=0.023528..0.98743, xmin=-0.98651..-0.010776, vdiff_pp_mv=1764.8, v_lv_max_v=0.98743, v_lv_min_v=-0.055086
-swing x_typ_passives_wcs code=7.0 vdd=1.08: vdpp=1.7616, vcore_v=0.87752..0.87752, vcore_s_v=0.9405..0.9405, xmax=0.024952..0.98366, xmin=-0.98603..-0.010591, vdiff_pp_mv=1761.6, v_lv_max_v=0.98603, v_lv_min_v=-0.057054
-swing x_typ_passives_wcs code=7.0 vdd=1.32: vdpp=1.7677, vcore_v=0.87745..0.87745, vcore_s_v=0.93778..0.93778, xmax=0.023041..0.98894, xmin=-0.98692..-0.011105, vdiff_pp_mv=1767.7, v_lv_max_v=0.98894, v_lv_min_v=-0.053319
-row swing, met on the schematic: 1764.85 mV (at least 500) at x_typ_passives_wcs code=7.0
+swing x_typ_passives_wcs code=7.0: vdpp=1.7583, vcore_v=0.8757, vcore_s_v=0.93882..0.93882, xmax=0.023197..0.98743, xmin=-0.98651..-0.010776, vdiff_pp_mv=1758.3, v_lv_max_v=0.98743, v_lv_min_v=-0.055086
+swing x_typ_passives_wcs code=7.0 vdd=1.08: vdpp=1.7553, vcore_v=0.87578..0.87578, vcore_s_v=0.9405..0.9405, xmax=0.024828..0.98366, xmin=-0.98603..-0.010591, vdiff_pp_mv=1755.3, v_lv_max_v=0.98603, v_lv_min_v=-0.057054
+swing x_typ_passives_wcs code=7.0 vdd=1.32: vdpp=1.7616, vcore_v=0.87568..0.87568, vcore_s_v=0.93778..0.93778, xmax=0.022753..0.98894, xmin=-0.98692..-0.011105, vdiff_pp_mv=1761.6, v_lv_max_v=0.98894, v_lv_min_v=-0.053319
+row swing, met on the schematic: 1758.35 mV (at least 500) at x_typ_passives_wcs code=7.0
 row lv_peak_stress, met on the schematic: 0.98894 V (at most 1.32) at x_typ_passives_wcs code=7.0 vdd=1.32; 2 values from 0.98603 to 0.98894
 Not a sign-off. Schematic of sg13g2_buf_1, sg13g2_inv_2, sg13g2_inv_1, sg13g2_buf_2, devarc_buffer and 8 more; runs in build/crossings/run.x_typ_passives_wcs.swing.code_7/spec
 exit 0

@@ -172,6 +172,17 @@ bench at the named corner unless said otherwise.
   came from a measure that found no crossing, which voided the run. Fix: the figure is
   printed only where the crossing exists (may_fail), otherwise the remaining error is.
 - **Regulator phase margin 38.8 deg at slow 85 C, 1.08/1.62 V, settle state, core oscillating
-  (make crossings, 2026-12-23).** Not mended yet: the tones' phases there (-143, -138, -116 deg)
-  are not monotonic in frequency, so the reading may still hold the level step's settling;
-  listed in signoff/pending.
+  (make crossings, 2026-12-23).** Cause: the bench's tone window began 40 ns after the level
+  step and 60 ns after the kick, while vcore still rang by about 12 mV at tens of ns; the
+  settling read as loop gain (tone phases -143, -138, -116 deg, not monotonic). Fix: the wake
+  and settle windows run 160-226.7 ns (ldo_loop.sp). The same corner then read 52.9 deg (and
+  53.8 deg with a window from 260 ns, a scratch run), the wake state 56.7 against 49.1 deg;
+  `make crossings` run again after both fixes: 53.1 deg there, all 45 runs met (doc/crossings.md).
+- **The running level's filter node 7.1 mV short of the running replica 350 ns after reg_en
+  (startup at slow, vfil_err_end_mv).** Cause: the capacitor (6 pF) charged from the wake-up
+  units' 26 uA, 200 ns for 1.08 V even with all of it, and the bypass gate's NMOS is off at
+  slow-cold, so the last 100 mV went through a 30u PMOS with 0.2-0.3 V of overdrive. Left
+  so, vcore would drift by that much over the filter's 6 us after RUN begins (about 3 MHz at
+  -436 MHz/V). Fix: twelve wake-up units (78 uA) and a 60u/60u gate: within 2 mV 192 ns after
+  reg_en at slow (scratch run of startup); after fast_en falls the node stays 1.0 mV below the
+  running replica (0.7 mV from the wake-up switch's drop, 0.3 mV from the gate's charge).
