@@ -1,5 +1,6 @@
 # Devarc: 2.4 GHz tail-less complementary LC oscillator on IHP SG13G2.
-#   make typical        every bench at the typical corner, then the results table
+#   make typical        every bench at the typical corner (the logic's benches once), then the
+#                       results table
 #   make corners        every bench at the slow and fast corners
 #   make mc N=500       the mismatch rows at slow (-40 and 85 C) with N samples (MCBENCHES: which);
 #                       results, failures too, recorded in doc/mc_results.md
@@ -11,6 +12,11 @@
 #   make pex            its extraction: build/extracted/devarc_core_own.spice (varicaps added to
 #                       Magic's netlist), checked and copied by signoff extract
 #   make layout-png     doc/devarc_core_layout.png
+#   make model          the model bench at typical: the model fitted from block simulations
+#                       of the extracted core and compared with eight oscillation runs
+#   make datasheet      doc/datasheet.md and doc/plots/*.png from the last `make test` run
+#                       (build/signoff/devarc and build/signoff/devarc_core); matplotlib goes
+#                       into a virtual environment under build/ (PyPI)
 # Build outputs go to build/ (never committed). The sign-off command is `signoff`,
 # a tool that the project needs; only its last line SIGNOFF PASS is signed off.
 SHELL   := /bin/bash
@@ -18,7 +24,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/devarc.toml
 BENCHES := margin ldo_loop startup swing codestep kick tuning mc_osc pnoise top pdown pdown_run buffer detect \
-           seq_cosim_check
+           seq_cosim_check model
+# the logic's command benches, with no corner: make typical runs them once
+LOGIC   := seq_bench seq_reset seq_flow
 # each block's shortest bench, and the --at that makes it one run: regulator and buffers from a
 # dead start, the core's start, its margin, regulator and core oscillating, the loop, swing at
 # the band's ends, buffer, detector (margin and mc_osc at -40 and 85 C, as their rows ask)
@@ -27,6 +35,8 @@ XBENCHES := startup: kick: margin: mc_osc: ldo_loop: swing:code=0 swing:code=7 \
 XCORNERS := x_slow_hot_lo x_fast_cold_hi x_fast_hot_lo x_typ_passives_wcs x_typ_passives_bcs
 N       ?= 500
 MCBENCHES ?= margin mc_osc
+# make mc JOBS=4: the runs on 4 cores (signoff sim -j), leaving the rest of the machine free
+JOBS    ?=
 
 include rtl/seq.mk
 
@@ -44,7 +54,7 @@ endef
 KLAYOUT_PY   ?= $(or $(PYTHON_EXE),python3)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all build test tool-tests typical corners mc crossings clean layout pex layout-png
+.PHONY: mc-record all build test tool-tests typical corners mc crossings clean layout pex layout-png datasheet model
 
 all: build
 
@@ -71,25 +81,35 @@ test: build tool-tests seq-test pex
 
 typical: build pex
 	@mkdir -p build/typical
-	@for b in $(BENCHES); do \
-	  echo "== $$b"; $(SIGNOFF) sim $(CONFIG) $$b --corner typical | tee build/typical/$$b.txt || exit 1; \
-	done
-	@cat build/signoff/devarc.sim.*/spec/table.md 2>/dev/null || true
+	@set -o pipefail; bad=""; for b in $(BENCHES) $(LOGIC); do \
+	  echo "== $$b"; $(SIGNOFF) sim $(CONFIG) $$b --corner typical | tee build/typical/$$b.txt || bad="$$bad $$b"; \
+	done; \
+	cat build/signoff/devarc.sim.*/spec/table.md 2>/dev/null || true; \
+	if [ -n "$$bad" ]; then echo "typical: missed or failed:$$bad"; exit 1; fi
+
+model: build pex
+	$(SIGNOFF) sim $(CONFIG) model --corner typical
 
 corners: build pex
 	@mkdir -p build/corners
-	@for c in slow fast; do for b in $(BENCHES); do \
-	  echo "== $$b $$c"; $(SIGNOFF) sim $(CONFIG) $$b --corner $$c | tee build/corners/$$b.$$c.txt || exit 1; \
-	done; done
+	@set -o pipefail; bad=""; for c in slow fast; do for b in $(BENCHES); do \
+	  echo "== $$b $$c"; $(SIGNOFF) sim $(CONFIG) $$b --corner $$c | tee build/corners/$$b.$$c.txt || bad="$$bad $$b:$$c"; \
+	done; done; \
+	if [ -n "$$bad" ]; then echo "corners: missed or failed:$$bad"; exit 1; fi
 
 mc: build pex
 	@mkdir -p build/mc
 	@for b in $(MCBENCHES); do for t in -40 85; do \
 	  echo "== $$b slow $$t C, $(N) samples"; \
-	  $(SIGNOFF) sim $(CONFIG) $$b --corner slow --at temp=$$t --samples $(N) > build/mc/$$b.$$t.txt 2>&1; \
+	  $(SIGNOFF) sim $(CONFIG) $$b --corner slow --at temp=$$t --samples $(N) $(if $(JOBS),-j $(JOBS)) --out build/mc/run.$$b.$$t \
+	    > build/mc/$$b.$$t.txt 2>&1; \
 	  echo "exit $$?" >> build/mc/$$b.$$t.txt; \
 	done; done
-	$(call record_runs,Mismatch runs at slow,make mc N=$(N) MCBENCHES="$(MCBENCHES)",build/mc,doc/mc_results.md)
+	$(MAKE) --no-print-directory mc-record
+
+# the runs in build/mc, failed or ended ones too, into doc/mc_results.md
+mc-record:
+	$(call record_runs,Mismatch runs at slow,make mc N=$(N) MCBENCHES="$(MCBENCHES)" and make mc-record,build/mc,doc/mc_results.md)
 
 crossings: build pex
 	@mkdir -p build/crossings
@@ -100,6 +120,16 @@ crossings: build pex
 	  echo "exit $$?" >> $$f; \
 	done ) & done; wait
 	$(call record_runs,Crossings of benches/crossings.toml,make crossings,build/crossings,doc/crossings.md)
+
+VENV := build/venv
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q matplotlib==3.11.2 numpy
+	touch $@
+
+datasheet: $(VENV)/ready layout-png
+	$(VENV)/bin/python tools/datasheet.py build/signoff/devarc build/signoff/devarc_core \
+	  doc/datasheet.md doc/plots
 
 clean:
 	rm -rf build

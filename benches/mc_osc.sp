@@ -5,9 +5,11 @@ mc_osc: regulator, replica and core oscillating at the highest capacitance
 * tank, so the lowest vtune gives the largest gate-to-well voltage and the most
 * capacitance), and its 2 nH inductor. The run follows the wake-up: it starts at the
 * regulated DC point of the wake-up state (fast_en high) with the core at
-* rest; a kit buffer kicks it at 1 ns for 2 ns; fast_en falls at 157 ns (RUN, 4 clk32
-* cycles after the kick cycle, the shortest that the sequencer allows); the figures come
-* from the running state at the end.
+* rest; a kit buffer kicks it at 1 ns for 2 ns; run_lvl rises at 10 ns (SETTLE) and fast_en
+* falls 62.5 ns later (RUN: SETTLE's two clk32 cycles; with 10 ns the filter still held the
+* reference select's charge, +11 mV at slow 85 C); the figures come from the running state
+* at the end, 67.5 ns after fast_en falls, when the regulator has settled from the step of
+* the wake-up tail (-28 mV 5 ns after it, +2.1 mV from 65 ns on, slow 85 C).
 * Prints, over the last 5 ns:
 *   vcore_err_mv      mean of |vcore - vrep|
 *   osc_pp_mv         peak-to-peak of v(tankp) - v(tankn)
@@ -20,7 +22,7 @@ mc_osc: regulator, replica and core oscillating at the highest capacitance
 *   vcore_v, vrr_v, vg_v, icore_ma (mean current into the core from vcore)
 * The kit's hv varactor diode needs tlevc = 1 above about 60 C (see ldo_loop.sp).
 .include $ROOT/ip/devarc_reg.sp
-.param tstop=60n t0={tstop-5n}
+.param tstop=145n t0={tstop-5n}
 .csparam tstop={tstop} t0={t0}
 
 Vdda vdda_s 0 {vdda}
@@ -32,7 +34,7 @@ Rb ibias 0 10meg
 Vre re_s 0 {vdd}
 Rre re_s re_a 1k
 Xbre reg_en re_a vdd 0 sg13g2_buf_1
-Vfe fe_s 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+Vfe fe_s 0 PWL(0 {vdd} 72.5n {vdd} 72.6n 0)
 Rfe fe_s fe_a 1k
 Xbfe fast_en fe_a vdd 0 sg13g2_buf_1
 Vrl rl_s 0 PWL(0 0 10n 0 10.1n {vdd})

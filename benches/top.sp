@@ -21,6 +21,8 @@ top: the Devarc macro woken by its sequencer (Icarus in d_cosim) at code 4, mid 
 *                    from which on tankp - tankn oscillates (two rising zero crossings
 *                    a window) at 90 % of its final peak-to-peak or more (DR-7)
 *   t_ready_ns       en to ready
+* Writes top_wave.txt in its run folder (en, vcore, tankp - tankn, ready, out_en against time)
+* for the datasheet's wake-up plot (tools/datasheet.py).
 .include $ROOT/ip/wire_loads.sp
 .include $ROOT/ip/devarc_reg.sp
 .include $ROOT/ip/devarc.sp
@@ -61,7 +63,8 @@ XLN1 dn1 outn vdd_div 0 sg13g2_inv_2
 XLN2 dn2 outn vdd_div 0 sg13g2_inv_2
 
 .option method=trap reltol=1e-4
-.save v(vdd) v(vdda) v(tankp) v(tankn) v(outp) v(outn) v(en) v(ready) v(xdut.out_en) v(xdut.kick) i(VVDDA) i(VVDD)
+.save v(vdd) v(vdda) v(tankp) v(tankn) v(outp) v(outn) v(en) v(ready) v(xdut.out_en) v(xdut.kick) v(xdut.vcore)
++ i(VVDDA) i(VVDD)
 .control
 set num_threads=1
 * kit model fix, see doc/failures.md (varactor substrate diode above 52 C)
@@ -76,6 +79,9 @@ let vdda = v(vdda)[0]
 let vh = vdd/2
 let vd = v(tankp)-v(tankn)
 let tend = 640e-9
+set wr_singlescale
+set wr_vecnames
+wrdata top_wave.txt v(en) v(xdut.vcore) vd v(ready) v(xdut.out_en)
 meas tran t_en when v(en)=$&vh rise=1
 meas tran t_oe when v(xdut.out_en)=$&vh rise=1
 meas tran t_rdy when v(ready)=$&vh rise=1

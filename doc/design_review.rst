@@ -185,10 +185,14 @@ project, and the test or run here that covers it. "Run" names a bench of
        on and bypassed until RUN; the step switches the amplifier's reference.
        The bypass gate's NMOS and PMOS are equal in width so that their overlap
        charges cancel (60u against 20u left 6.5 mV). The capacitor charges from
-       twelve wake-up units (78 uA) through a 60u/60u gate: with four units and
-       30u/30u it was still 7.1 mV short 350 ns after reg_en at slow.
-     - ``mc_osc`` at slow, -40 and 85 C, 30 samples (supply_tracking); ``startup``
-       prints t_vfil_ns (192 ns at slow, scratch run of the bench).
+       wake-up units (78 uA) beside a 16 um running stack (26 uA) through a
+       60u/60u gate: with 26 uA of units and 30u/30u it was still 7.1 mV short
+       350 ns after reg_en at slow. The running stack is large so that its
+       mismatch against the units, which the filter holds when fast falls, stays
+       small (4 um: sd 6.0 mV at slow 85 C; doc/failures.md).
+     - ``mc_osc`` at slow, -40 and 85 C, 30 samples (supply_tracking), with the
+       sequencer's SETTLE between run_lvl and fast_en; ``startup`` prints
+       t_vfil_ns (170 ns at slow, signoff sim of the bench).
    * - R3-10
      - The running level moves every code up by about 2 %.
      - blocks binding rows

@@ -13,8 +13,9 @@ XMCL ibias en_b vss vss sg13_hv_nmos w=4u l=0.45u
 * Vsg about 0.85 V typical, 1.05 V slow-cold: each output keeps Vsd above its Vdsat with
 * vdda 1.62 V and a replica at 1.2 V
 XMP0 vbp  vbp vdda vdda sg13_hv_pmos w=10u l=1u
-* running replica, 6.5 uA: sets the running level (quiescent core K x 6.5 uA)
-XMP1 irr  vbp vdda vdda sg13_hv_pmos w=3.25u l=1u
+* running replica, 26 uA: sets the running level (quiescent core K x 26 uA); 26 uA, not
+* 6.5, so that the running stack is large enough to match (devarc_replica)
+XMP1 irr  vbp vdda vdda sg13_hv_pmos w=13u l=1u
 XMP2 vbn  vbp vdda vdda sg13_hv_pmos w=5u l=1u
 * switched mirrors: gates switched between vbp and vdda, no switch in series with an output
 * start-up replica 44 uA while the start-up level is selected (lvl low: REG, CORE, FAULT);
@@ -24,9 +25,9 @@ XSPS vbp lvl_b vbps vss sg13_hv_nmos w=2u l=0.45u
 XUPS vbps lvl_b vdda vdda sg13_hv_pmos w=1u l=0.45u
 * and held off in power-down, where the NMOS switch alone leaves the gate a threshold below vdda
 XUPE vbps en vdda vdda sg13_hv_pmos w=1u l=0.45u
-* while fast: the running replica's wake-up units 78 uA (twelve units at the same density, so
-* that the level holds while the filter capacitor charges; 26 uA left the 6 pF 7.1 mV short of
-* the replica 350 ns after reg_en at slow); the wake-up tail diode 20 uA
+* while fast: the running replica's wake-up units 78 uA (three times the running stack, same
+* density, so that the level holds while the filter capacitor charges; 26 uA left the 6 pF
+* 7.1 mV short of the replica 350 ns after reg_en at slow); the wake-up tail diode 20 uA
 XMP4 irr  vbpf vdda vdda sg13_hv_pmos w=39u l=1u ng=3
 XMP5 vbnf vbpf vdda vdda sg13_hv_pmos w=10u l=1u
 XSPF vbp fast vbpf vss sg13_hv_nmos w=2u l=0.45u

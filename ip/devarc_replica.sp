@@ -11,15 +11,17 @@
 XMPS ms ms vrs vrs sg13_lv_pmos w=8u l=0.13u ng=4
 XMNS ms ms vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* running stack: 4 um a type (K = 96), fed 6.5 uA, 0.62 mA in the resting core, near
-* Vthn + |Vthp|
-XMPR mr mr vrr vrr sg13_lv_pmos w=4u l=0.13u ng=2
-XMNR mr mr vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-* wake-up units: twelve more at the same density while fast (78 uA more), which charge the
-* reference filter's 6 pF to the running level within REG (within 2 mV 192 ns after reg_en at
-* slow, startup); their sources reach vss through a wide hv switch (about 6 mV at slow-cold,
-* which leaves the level 0.7 mV lower than with the running stack alone), floating while fast
-* is low
+* running stack: 16 um a type (K = 24), fed 26 uA, 0.62 mA in the resting core, near
+* Vthn + |Vthp|. Its mismatch against the wake-up units is the step that the filter holds
+* when fast falls (vcore against the replica, mc_osc at slow 85 C): with 4 um its spread was
+* 6.0 mV (sd, 213 samples, 30 mV at most), with 16 um 3.6 mV (60 samples)
+XMPR mr mr vrr vrr sg13_lv_pmos w=16u l=0.13u ng=8
+XMNR mr mr vss vss sg13_lv_nmos w=16u l=0.13u ng=8
+* wake-up units: three running stacks more at the same density while fast (78 uA more),
+* which charge the reference filter's 6 pF to the running level within REG (within 2 mV
+* 170 ns after reg_en at slow, startup); their sources reach vss through a wide hv switch
+* (about 6 mV at slow-cold), so the level sits a few mV higher while fast (3.4 mV at slow
+* 85 C, mc_osc), floating while fast is low
 XMPB mb mb vrr vrr sg13_lv_pmos w=48u l=0.13u ng=24
 XMNB mb mb sb  vss sg13_lv_nmos w=48u l=0.13u ng=24
 XMSB sb fast vss vss sg13_hv_nmos w=120u l=0.45u ng=12

@@ -186,3 +186,16 @@ bench at the named corner unless said otherwise.
   -436 MHz/V). Fix: twelve wake-up units (78 uA) and a 60u/60u gate: within 2 mV 192 ns after
   reg_en at slow (scratch run of startup); after fast_en falls the node stays 1.0 mV below the
   running replica (0.7 mV from the wake-up switch's drop, 0.3 mV from the gate's charge).
+- **Core supply against the replica over 500 mismatch samples (make mc N=500, 2026-12-23,
+  doc/mc_results.md): 7 of 500 over 20 mV at slow -40 C (23.99 mV), 14 of the first 213 over at
+  85 C (30.2 mV); the 30-sample row in CI had read 17.8 mV.** Cause, two parts: mc_osc had
+  been shortened so that fast_en fell 10 ns after run_lvl, where the sequencer leaves SETTLE's
+  two clk32 cycles (62.5 ns); the filter still held the reference select's charge, a systematic
+  +11 mV at 85 C (a scratch run with the node probed: vfil 10 mV above the replica 9 ns after
+  the select). And the running stack (4 um) differs from the wake-up units by its mismatch,
+  a step that the filter holds when fast falls (sd 6.0 mV at 85 C). Fix: the bench follows the
+  sequence (fast_en 62.5 ns after run_lvl, read 67.5 ns after, when the regulator has settled
+  from the wake-up tail's step); the running stack is 16 um at 26 uA (the same density; 35 uW
+  more from vdda). 60 samples (signoff sim, slow): at 85 C mean 3.4, sd 2.1, at most 11.6 mV;
+  at -40 C mean 3.5, sd 1.9, at most 9.9 mV. The 500-sample run is not repeated yet
+  (signoff/pending).
