@@ -13,7 +13,7 @@ set vcore_node = xdut.vcore
 set kitfix = ( xdut.xc.xvar1:dsubw xdut.xc.xvar2:dsubw )
 * steady state from t_ss on (the fixture steps to the running level at 6 ns and to the
 * running state at 15 ns; vcore settles within 1 mV by 32 ns); runs 2 and 3 last t_gain
-* beyond it, run 1 and the packet runs t_pack (the packets span 127 cycles, 53 ns at 2.4 GHz)
+* beyond it, run 1 and the packet runs t_pack (the packets span 128 cycles, 53 ns at 2.4 GHz)
 let t_ss = 32n
 * parameters that hold the circuit in its running state from DC, for the frozen points
 set frozen_alter = ( lvl_dc=1 e_fast=0 )
@@ -57,6 +57,10 @@ let dq = 100e-15
 let n_inj = 32
 let inj_stride = 13
 let inj_cycles = 4
+* the first packet's cycle after t_ss: 3, not 2 (at typical code 7 ngspice stopped with a time
+* step too small at the first packet's first corner, in the cycle after the second crossing;
+* doc/failures.md)
+let inj_first = 3
 let n_phase = 32
 let n_supply = 8
 let df = 1e6
@@ -97,7 +101,7 @@ let const.par[1] = 16/(tb-ta)
 let const.par[2] = vca
 let j = 0
 while j < n_inj
-  let rk = 2 + inj_cycles*j
+  let rk = inj_first + inj_cycles*j
   let rk1 = rk + 1
   let tr0 = -1
   let tr1 = -1
@@ -113,7 +117,7 @@ while j < n_inj
   end
   let j = j + 1
 end
-let rk = 2 + inj_cycles*floor(n_inj/2)
+let rk = inj_first + inj_cycles*floor(n_inj/2)
 let rk1 = rk + 1
 let tr0 = -1
 let tr1 = -1

@@ -19,6 +19,9 @@ rm -rf "$out/orfs" "$out/sta" "$out/gl" "$out/lvs" "$out/env"
 mkdir -p "$out/sta" "$out/gl" "$out/lvs" "$out/env/tmp" "$out/env/run"
 chmod 700 "$out/env/run"
 export HOME=$out/env TMPDIR=$out/env/tmp XDG_RUNTIME_DIR=$out/env/run
+# yosys on one thread: with its default pool, synthesis once stopped inside the ABC pass in a CI
+# run under a full load (no input netlist written for the second ABC call; doc/failures.md)
+export YOSYS_MAX_THREADS=1
 
 # flow: ORFS's Makefile where it lies, synthesis to the final GDS (a make above this one must
 # not pass its flags on)

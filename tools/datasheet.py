@@ -15,8 +15,10 @@ import json
 import re
 import sys
 import time
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 CORNERS = {"typical": 1.2, "slow": 1.08, "fast": 1.32}   # vdd of each locked corner (V)
 VT_EDGE = 0.2                                            # vtune window: 0.2 V to vdd - 0.2 V
 
@@ -63,13 +65,27 @@ def read_values(spec):
         return list(csv.DictReader(stream))
 
 
-def source_words(netlists, about):
-    """Where a row's figure comes from, in the datasheet's words."""
-    if re.match(r"^model:", about):
-        return "model (Icarus) against transistors"
-    words = {"schematic": "schematic", "configured": "extracted core, other blocks schematic",
-             "layout": "extraction"}
-    return "; ".join(words.get(n, n) for n in sorted(netlists))
+def source_words(row):
+    """Where a row's figure comes from, in the datasheet's words: every analog bench holds the
+    drawn core's own extraction and the other blocks as schematics (signoff calls that mix a
+    schematic run)."""
+    if row.startswith("model_"):
+        return "model (Icarus) against transistor runs"
+    if row in ("logic_bench", "logic_reset"):
+        return "RTL in Icarus (reset test: RTL and gate level)"
+    if row.startswith("flow_"):
+        return "routed sequencer (OpenROAD)"
+    if row in ("pdown_run_sequence", "logic_powerdown_after_run", "logic_run_power"):
+        return "gate-level sequencer as kit-cell transistors"
+    return "extracted core, other blocks schematic"
+
+
+def spec_rows():
+    """(name, about or name) of every row, in the order of signoff's table: the locked limits
+    file's rows, then the project's (signoff/devarc.toml)."""
+    config = tomllib.loads(need(ROOT / "signoff/devarc.toml").read_text())
+    limits = tomllib.loads(need(ROOT / config["include"]).read_text())
+    return [(r["name"], r.get("about", r["name"])) for r in limits.get("spec", []) + config.get("spec", [])]
 
 
 def plot_tuning(spec, out, plt):
@@ -113,17 +129,19 @@ def plot_pnoise(spec, values, out, plt):
     if not rows:
         raise Missing("values.csv has no phase_noise row")
     worst = max(rows, key=lambda v: float(v["value"]))
-    f = figures(folder_of(spec, "pnoise", worst["where"]) / "run.log")
+    f = figures(folder_of(spec, "pnoise", worst["where"]) / "post.log")   # the estimator's output
     names = [("l_white_dbc", "white"), ("l_flicker_dbc", "flicker"), ("l_vcore_dbc", "supply (vcore)"),
              ("l_vtune_dbc", "vtune"), ("l1m_dbc", "total")]
     for key, _ in names:
         if key not in f:
             raise Missing(f"pnoise at {worst['where']}: {key} not printed")
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.barh([n for _, n in names], [f[k] for k, _ in names], color=["C0", "C1", "C3", "C2", "k"])
+    floor = -130.0   # dBc/Hz, the plot's left edge: each bar runs from it to its term
+    ax.barh([n for _, n in names], [f[k] - floor for k, _ in names], left=floor,
+            color=["C0", "C1", "C3", "C2", "k"])
     for i, (k, _) in enumerate(names):
         ax.text(f[k] + 0.5, i, f"{f[k]:.1f}", va="center", fontsize=8)
-    ax.set_xlim(-130, -95)
+    ax.set_xlim(floor, -95)
     ax.axvline(-106, color="r", lw=1)
     ax.set_xlabel("dBc/Hz at 1 MHz (estimate)")
     ax.set_title(f"Phase-noise terms at the worst point ({worst['where']}); red: the limit", fontsize=9)
@@ -189,31 +207,30 @@ def main(argv):
 
 def find_area(core_report):
     """The drawn core's area (um^2) from its signoff report."""
-    text = json.dumps(core_report)
-    m = re.search(r'"area_um2"\s*:\s*([0-9.eE+-]+)', text)
-    if not m:
-        raise Missing("the core's report.json holds no area_um2")
-    return float(m[1])
+    value = core_report.get("figures", {}).get("devarc_core.area_um2")
+    if not isinstance(value, (int, float)):
+        raise Missing("the core's report.json holds no figure devarc_core.area_um2")
+    return float(value)
 
 
 def render(header, rows, values, report, area, when, pn_where, pn, plot_dir, out_md):
     verdict = report.get("verdict", "")
     if not verdict:
         raise Missing("report.json holds no verdict")
-    netlists = {}
-    for v in values:
-        netlists.setdefault(v["row"], set()).add(v["netlist"])
-    rel = lambda p: str(Path(p).resolve().relative_to(out_md.resolve().parent)) if str(Path(p).resolve()).startswith(str(out_md.resolve().parent)) else str(p)
+    specs = spec_rows()
+    if len(specs) != len(rows):
+        raise Missing(f"the configuration has {len(specs)} rows against {len(rows)} in table.md")
+    names = [name for name, _ in specs]
+    rel = lambda p: str(Path(p).resolve().relative_to(out_md.resolve().parent))
     table = ["| Row | Limit | Worst | Unit | Where | Status | From |", "|---|---|---|---|---|---|---|"]
-    names = list(dict.fromkeys(v["row"] for v in values))
-    for line in rows:
-        cells = [c.strip() for c in line.strip().strip("|").split(" | ")]
+    for name, line in zip(names, rows):
+        cells = [c.strip() for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
         if len(cells) != 8:
             raise Missing(f"table.md: unparsed row {line!r}")
         about, limit, worst, unit, where, _, _, status = cells
-        row = next((n for n in names if about.startswith(n) or n == about), None)
-        src = source_words(netlists.get(row, set()), about) if row else ""
-        table.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} | {src} |")
+        if about.replace("\\|", "|") != specs[len(table) - 2][1]:
+            raise Missing(f"table.md row {about!r} is not the configuration's row {name}")
+        table.append(f"| {about} | {limit} | {worst} | {unit} | {where} | {status} | {source_words(name)} |")
     return TEMPLATE.format(
         when=when, verdict=verdict, table="\n".join(table), area=f"{area:,.0f}",
         pn_where=pn_where, pn_total=pn["l1m_dbc"], pn_white=pn["l_white_dbc"], pn_flicker=pn["l_flicker_dbc"],
@@ -270,9 +287,11 @@ supplies are up, raise en, wait for ready (or fault), then use outp/outn.
 
 Each figure is the worst over the locked corners (typical tt 1.2/1.8 V 27 C; slow ss
 1.08/1.62 V -40 C with res, cap, hbt wcs; fast ff 1.32/1.98 V 85 C with bcs), and over codes and
-mismatch samples where a row has them, from the run named above. "From" says which netlist the
-figure comes from: the extracted core with the other blocks as schematics, the schematic alone,
-or the real-number model compared with transistor runs.
+mismatch samples where a row has them, from the run named above; "Where" names the run's point
+(its folder under build/signoff/devarc/spec/BENCH/). "From" says what the figure comes from: the
+drawn core's own extraction with the other blocks as schematics (signoff's status calls such a
+mixed run "schematic"), the gate-level sequencer as kit-cell transistors, the RTL in Icarus, the
+sequencer routed by OpenROAD, or the real-number model compared with transistor runs.
 
 {table}
 

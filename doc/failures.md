@@ -199,3 +199,21 @@ bench at the named corner unless said otherwise.
   more from vdda). 60 samples (signoff sim, slow): at 85 C mean 3.4, sd 2.1, at most 11.6 mV;
   at -40 C mean 3.5, sd 1.9, at most 9.9 mV. The 500-sample run is not repeated yet
   (signoff/pending).
+- **seq_flow did not finish within its 6 minutes in the CI run of a clean clone (2026-12-23,
+  8-way load).** Yosys stood inside the flow's second ABC call for 6 minutes: the call's
+  folder held the cell library but no input netlist, so yosys itself had stopped before it
+  started ABC (a by-hand run takes 10 s for the whole synthesis). It did not come back in 8
+  further runs under an 8-way load, 4 with yosys's default thread pool and 4 with one thread.
+  Fix, as far as it can be one: yosys runs on one thread (YOSYS_MAX_THREADS=1 in
+  benches/seq_flow.sh), as every other tool of the project does; the bench's time-out still
+  fails the row if it happens again.
+- **pnoise at typical code 7 gave no value in the CI run of a clean clone (2026-12-23): ngspice
+  stopped both injection runs with "timestep too small" at the first packet's first corner
+  (32.8025 ns, trouble at the divider supply's branch), after the running replica stack
+  changed.** The first packet sat in the cycle after the second zero crossing from t_ss,
+  1.6 ps after a crossing where the divider's input stage switches. Rounding the injection
+  times to 0.1 ps did not help (a scratch run stopped at the same point); starting the
+  packets one cycle later, or narrowing the charge pulse to 8 ps, both ran through (scratch
+  runs of the CI's deck). Fix: the packets start one cycle later (inj_first = 3 in
+  pnoise.sp), which keeps the pulse's shape and its charge. The cause inside ngspice is not
+  found, so another placement may stop the same way; the bench then gives no value and fails.
