@@ -19,9 +19,6 @@ rm -rf "$out/orfs" "$out/sta" "$out/gl" "$out/lvs" "$out/env"
 mkdir -p "$out/sta" "$out/gl" "$out/lvs" "$out/env/tmp" "$out/env/run"
 chmod 700 "$out/env/run"
 export HOME=$out/env TMPDIR=$out/env/tmp XDG_RUNTIME_DIR=$out/env/run
-# yosys on one thread: with its default pool, synthesis once stopped inside the ABC pass in a CI
-# run under a full load (no input netlist written for the second ABC call; doc/failures.md)
-export YOSYS_MAX_THREADS=1
 
 # flow: ORFS's Makefile where it lies, synthesis to the final GDS (a make above this one must
 # not pass its flags on)
@@ -29,7 +26,11 @@ orfs() {
   (cd "$out" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory \
      -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/rtl/flow/config.mk" WORK_HOME="$out/orfs" "$@")
 }
-orfs finish > "$out/flow.log" 2>&1 || fail "the flow failed, see $out/flow.log"
+# synthesis: the netlist of make build (rtl/devarc_seq_synth.tcl onto the kit's cells); the
+# flow's own yosys run stopped inside ABC in two CI runs under a full load (doc/failures.md)
+gl=$root/build/seq/devarc_seq_gl.v
+[[ -f $gl ]] || fail "$gl not found (make build)"
+orfs finish SYNTH_NETLIST_FILES="$gl" > "$out/flow.log" 2>&1 || fail "the flow failed, see $out/flow.log"
 res=$out/orfs/results/ihp-sg13g2/devarc_seq/base
 for f in 6_final.odb 6_final.spef 6_final.v 6_final.gds; do
   [[ -s $res/$f ]] || fail "$res/$f missing or empty"

@@ -199,14 +199,15 @@ bench at the named corner unless said otherwise.
   more from vdda). 60 samples (signoff sim, slow): at 85 C mean 3.4, sd 2.1, at most 11.6 mV;
   at -40 C mean 3.5, sd 1.9, at most 9.9 mV. The 500-sample run is not repeated yet
   (signoff/pending).
-- **seq_flow did not finish within its 6 minutes in the CI run of a clean clone (2026-12-23,
-  8-way load).** Yosys stood inside the flow's second ABC call for 6 minutes: the call's
-  folder held the cell library but no input netlist, so yosys itself had stopped before it
-  started ABC (a by-hand run takes 10 s for the whole synthesis). It did not come back in 8
-  further runs under an 8-way load, 4 with yosys's default thread pool and 4 with one thread.
-  Fix, as far as it can be one: yosys runs on one thread (YOSYS_MAX_THREADS=1 in
-  benches/seq_flow.sh), as every other tool of the project does; the bench's time-out still
-  fails the row if it happens again.
+- **seq_flow did not finish within its 6 minutes in two CI runs of a clean clone (2026-12-23,
+  8-way load).** Yosys stood inside the flow's second ABC call: yosys read from ABC's output
+  while ABC waited in select() on its input (the process states of the second run), a
+  stall between yosys and its ABC process, the same place both times; the call's folder held
+  the cell library and no input netlist. Eight by-hand runs under an 8-way load (four with
+  YOSYS_MAX_THREADS=1, which the second CI run had too) all finished. Fix: the flow takes the
+  netlist of `make build` (rtl/devarc_seq_synth.tcl, yosys onto the kit's cells, run before
+  the benches), so no ABC runs inside the signoff run (SYNTH_NETLIST_FILES); a by-hand run
+  then met every flow row (setup 14.18 / 14.86 ns, hold 0.29 / 0.065 ns at slow / fast).
 - **pnoise at typical code 7 gave no value in the CI run of a clean clone (2026-12-23): ngspice
   stopped both injection runs with "timestep too small" at the first packet's first corner
   (32.8025 ns, trouble at the divider supply's branch), after the running replica stack
