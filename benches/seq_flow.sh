@@ -20,8 +20,8 @@ mkdir -p "$out/sta" "$out/gl" "$out/lvs" "$out/env/tmp" "$out/env/run"
 chmod 700 "$out/env/run"
 export HOME=$out/env TMPDIR=$out/env/tmp XDG_RUNTIME_DIR=$out/env/run
 
-# flow: ORFS's Makefile where it lies, synthesis to the final GDS (a make above this one must
-# not pass its flags on)
+# flow: ORFS's Makefile where it lies, from the given netlist to the final GDS (a make above
+# this one must not pass its flags on)
 orfs() {
   (cd "$out" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory \
      -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/rtl/flow/config.mk" WORK_HOME="$out/orfs" "$@")
